@@ -1,0 +1,93 @@
+"""Gain compression at 6 dBm differential output, 2.4 GHz, from transients at the band's best code."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from taitune import decks, measure, ngspice  # noqa: E402
+
+from cal import code_sweep, sweep  # noqa: E402
+
+BAND = 3
+TARGET_DBM = 6.0
+SMALL = 0.02
+# drive in 1 dB steps from the small-signal estimate of 6 dBm out, for up to 4 dB of compression
+STEPS_DB = [0, 1, 2, 3, 4]
+RUN = 40e-9
+WINDOW = 10e-9
+
+
+def transients(header, netlist, top, dvdd, code, amplitudes, name):
+    frequency = decks.centre(BAND)
+    step = decks.time_step(frequency)
+    runs = []
+    for index, amplitude in enumerate(amplitudes):
+        runs.append(f"""alterparam amplitude = {amplitude:.5g}
+reset
+tran {step:.4g} {RUN:.4g} 0 {step:.4g}
+wrdata {name}_{index}.txt v(rf_outp) v(rf_outn)
+destroy all""")
+    body = "\n".join(runs)
+    return f"""* taitune compression at 2.4 GHz
+{decks.includes(header, netlist, ROOT, top)}
+.param code={code} amplitude={SMALL}
+{decks.core()}{decks.supplies()}{decks.band_pins(BAND, dvdd)}{decks.tone("{amplitude}", frequency)}
+.save v(rf_outp) v(rf_outn)
+.control
+set wr_singlescale
+set wr_vecnames
+{body}
+.endc
+.end
+"""
+
+
+def output_peaks(folder, name, count):
+    frequency = decks.centre(BAND)
+    peaks = []
+    for index in range(count):
+        wave = measure.read_wrdata(folder / f"{name}_{index}.txt")
+        peaks.append(abs(measure.tone(wave["time"], wave["v(rf_outp)"] - wave["v(rf_outn)"], frequency, RUN - WINDOW, RUN)))
+    return np.array(peaks)
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    dvdd = float(os.environ["SIGNOFF_DVDD"])
+    top = ngspice.top_level(folder, ROOT)
+    frequency = decks.centre(BAND)
+
+    ngspice.run(sweep(BAND, header, netlist, top, dvdd), folder, "comp_sp")
+    gains, _ = code_sweep(folder)
+    code = int(np.argmax(gains))
+
+    ngspice.run(transients(header, netlist, top, dvdd, code, [SMALL], "small"), folder, "comp_small")
+    small_gain = measure.db(output_peaks(folder, "small", 1)[0] / SMALL)
+    linear = measure.source_peak(TARGET_DBM - small_gain)
+    amplitudes = np.array([linear * 10 ** (step / 20) for step in STEPS_DB])
+    ngspice.run(transients(header, netlist, top, dvdd, code, amplitudes, "large"), folder, "comp_large")
+    output = output_peaks(folder, "large", len(amplitudes))
+    gain = measure.db(output / amplitudes)
+    power = measure.output_dbm(output)
+
+    print(f"code = {code}")
+    print(f"small_gain_db = {small_gain:.4g}")
+    print(f"max_output_dbm = {power.max():.4g}")
+    if power.max() < TARGET_DBM:
+        # the output never reaches 6 dBm, so the compression at the largest drive is a lower bound
+        print(f"compression_db = {small_gain - gain[-1]:.4g}")
+        print("reached_target = 0")
+        return 0
+    print(f"compression_db = {measure.compression_at(power, gain, small_gain, TARGET_DBM):.4g}")
+    print("reached_target = 1")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,123 @@
+module ta_cal (
+    input  logic       clk,
+    input  logic       cal_en,
+    input  logic [1:0] band,
+    input  logic       cmp,
+    output logic [3:0] code,
+    output logic       done,
+    output logic       det_rst,
+    output logic       det_sela,
+    output logic       det_selb,
+    output logic       cmp_clk
+);
+
+    // start codes, band 3 in the top nibble
+    localparam logic [15:0] START_CODES = {4'd2, 4'd4, 4'd7, 4'd11};
+
+    logic       enable_meta, enable_sync;
+    logic [1:0] band_meta, band_sync, band_run;
+
+    logic       running;
+    logic [2:0] phase;
+    logic [3:0] lo, hi;
+
+    logic [3:0] start_code;
+    logic [4:0] sum;
+    logic [3:0] mid, step, probe_a, probe_b;
+    logic       last;
+    logic       rst_window, sela_window, selb_window;
+    logic       rst_late, sela_late, selb_late;
+
+    // input synchronisers
+    always_ff @(posedge clk) begin
+        enable_meta <= cal_en;
+        enable_sync <= enable_meta;
+        band_meta   <= band;
+        band_sync   <= band_meta;
+    end
+
+    assign start_code = START_CODES[band_sync*4 +: 4];
+    assign sum        = {1'b0, lo} + {1'b0, hi};
+    assign mid        = sum[4:1];
+
+    // probe pair
+    always_comb begin
+        step = 4'd2;
+        if (mid < step)
+            step = mid;
+        if (4'd15 - mid < step)
+            step = 4'd15 - mid;
+        last = (hi - lo == 4'd1);
+        if (last) begin
+            probe_a = lo;
+            probe_b = hi;
+        end else begin
+            probe_a = mid - step;
+            probe_b = mid + step;
+        end
+    end
+
+    // search, restarted by cal_en low or a new band
+    always_ff @(posedge clk) begin
+        if (!enable_sync || band_sync != band_run) begin
+            band_run <= band_sync;
+            running  <= 1'b1;
+            phase    <= 3'd0;
+            lo       <= 4'd0;
+            hi       <= 4'd15;
+            code     <= start_code;
+            done     <= 1'b0;
+            rst_window  <= 1'b0;
+            sela_window <= 1'b0;
+            selb_window <= 1'b0;
+            cmp_clk  <= 1'b0;
+        end else if (running) begin
+            case (phase)
+                3'd0: begin
+                    code        <= probe_a;
+                    rst_window  <= 1'b1;
+                    sela_window <= 1'b1;
+                end
+                3'd1: rst_window <= 1'b0;
+                3'd2: begin
+                    code        <= probe_b;
+                    rst_window  <= 1'b1;
+                    sela_window <= 1'b0;
+                    selb_window <= 1'b1;
+                end
+                3'd3: rst_window <= 1'b0;
+                3'd4: begin
+                    selb_window <= 1'b0;
+                    cmp_clk     <= 1'b1;
+                end
+                // the comparator latch keeps its decision after cmp_clk falls
+                default: begin
+                    cmp_clk <= 1'b0;
+                    if (last) begin
+                        code    <= cmp ? lo : hi;
+                        done    <= 1'b1;
+                        running <= 1'b0;
+                    end else if (cmp) begin
+                        hi <= mid;
+                    end else begin
+                        lo <= mid;
+                    end
+                end
+            endcase
+            phase <= (phase == 3'd5) ? 3'd0 : phase + 3'd1;
+        end
+    end
+
+    // Reset and hold switches close half a clock late and open on time, so hold A is open before the reset
+    // and hold B close, whatever the skew of their drivers.
+    always_ff @(negedge clk) begin
+        rst_late  <= rst_window;
+        sela_late <= sela_window;
+        selb_late <= selb_window;
+    end
+
+    assign det_rst  = rst_window & rst_late;
+    assign det_sela = sela_window & sela_late;
+    assign det_selb = selb_window & selb_late;
+
+endmodule

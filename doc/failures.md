@@ -1,0 +1,70 @@
+# Design failures
+
+Each entry gives what failed, its cause and its fix. Figures name the run that showed them.
+
+## Gain of 1.7 to 3.3 dB at tt with 48 common-source fingers
+
+The first ta_amp ran 48 fingers of 2 um at 0.5 mA each. `core_sp` at tt gave a transducer gain of 1.7 to 3.3 dB
+at the best code, and -0.2 to -1.1 dB at ss_hot, against 6 dB. At 250 uA/um the L = 0.15 um device is deep in
+velocity saturation, and gm was 35 to 49 mS instead of the 80 mS of the budget. The stage now has 96 fingers at
+0.25 mA each (the same 24 mA per side), the replica in ta_bias runs one finger at 0.25 mA, and the feedback bank
+was derived again (R0 1.1 kohm, R1 3.4 kohm). gm is now 66 to 91 mS.
+
+## Cascode gate at 2.2 V put the common-source device in triode
+
+With vcas at 2.2 V the CS drain sat at 0.26 V, because the nfet_g5v0d10v5 cascode needs 1.8 to 2.1 V of Vgs at
+125 uA/um. ta_bias makes vcas from a thick diode at the cascode's current density on top of a thin diode at the
+CS density, which gives about 3.1 V at tt and keeps the CS drain near 1.0 V.
+
+## Array loss at code 0 of 860 to 940 ohm at ss_hot
+
+One large switch instance put all its junction capacitance behind the fixed 50 ohm body resistance of the
+nfet_g5v0d10v5 model. Each unit switch is split into 8 instances with their own body network, and the loss at
+code 0 went to 10.2 kohm at ss_hot (`capbank_ac`).
+
+## Array loss at code 15 below budget
+
+The first array (3 mm MSB) gave 209 to 450 ohm at code 15 at ss_hot. The MSB is now about 9 mm (0.33 ohm) with
+a 0.80 pF unit. The budget of 500 ohm is still missed (464 ohm), because the switch's off-state capacitance is
+about 0.36 of the unit capacitor, so code 0, code 15 and loss cannot all be met with this device. The width was
+kept where both array ends keep one code of margin over the corners. It is listed as open in the design review.
+
+## Off-state switch ends settled to only 1.7 V after 10 ns
+
+A source-follower pull-up stopped a threshold below avdd and then crept, which left a 0.2 LSB error 10 ns after
+a code step at ss_cold. A pfet pull-up driven by a 5 to 7 ns pulse after turn-off, with 40 kohm holding the ends
+afterwards, gives 0.004 LSB (`capbank_settle` at ss_cold).
+
+## Reset and hold switches could overlap at a probe change
+
+The first logic raised det_rst and dropped det_sela on the same clock edge. Through separate bridges and buffers
+the two can overlap for tens of picoseconds, and the reset then drains hold A, which biases the search towards
+higher codes. The reset and hold switches now close half a clock after the edge and open on it, so a hold is
+always open before the reset or the other hold closes. ta_det also delays its own clear behind the hold switches.
+
+## Compression bench could not reach 6 dBm
+
+With the low-gain first cut, a fixed drive ladder reached only 5.0 dBm at the largest drive, and the bench
+stopped without a figure. The drive now starts from the small-signal estimate of 6 dBm output and rises in 1 dB
+steps, and the bench prints the compression at the largest drive as a lower bound where 6 dBm is not reached.
+
+## Calibration tone too small
+
+With 0.25 V open-circuit per side and the first-cut gain, the swing during calibration was 0.17 V peak per side
+(`cal` at tt, band 0), below the 0.3 V floor of the review. The tone is now 0.29 V per side.
+
+## Calibration run stopped with a timestep too small in band 1
+
+The `cal` runs of band 1 stopped at 255 to 315 ns at tt, ss_cold and ss_hot with "timestep too small", at
+the falling edge of the clock. At 2.0 GHz a fortieth of the RF period is exactly 12.5 ps, which divides the
+20 ns clock period, so time points landed on the clock source's breakpoints. The largest step is now a
+fortieth of the RF period shortened by an odd factor (1.0173), and the steps of `idd` and `startup` no longer
+divide the clock period either.
+
+## Gain of 6.2 dB at ss_hot with a 192 um cascode
+
+With the cascode at 192 um the CS drain sat at 0.63 V at ss_hot, because the thick device needs 2.1 V of Vgs
+there and vcas cannot rise above avdd. The CS device left saturation under the swing, and the gain at the best
+code was 6.2 to 6.5 dB at ss_hot (lead sweep of the core at every code), with 2.3 dB of compression at 6 dBm
+(`comp` at ss_hot). The cascode is now 96 fingers of 4 um (384 um), its replica in ta_bias one 4 um finger, and
+the CS drain is 1.05 V at ss_hot and 1.38 V at ff_cold, under the 1.5 V limit of the thin device.
