@@ -51,6 +51,7 @@ capbank-ac: netlists
 	$(SIM) capbank_ac --corner ss_hot
 
 capbank-settle: netlists
+	$(SIM) capbank_settle --corner tt
 	$(SIM) capbank_settle --corner ss_cold
 
 clean:

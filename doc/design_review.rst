@@ -30,8 +30,11 @@ run named in the results table of the README. A run named as *later* waits for t
      - Blocks a binding row
      - The calibration tone gives 0.3 to 0.45 V peak per side at every corner, and the 3 sigma offset of
        comparator and detector stays below a third of one code's difference in held level.
-     - Now: ``cal`` prints the swing per side (swing_v) during calibration. Later: ``model`` loss_db over 30
-       samples at the lowest tone, and ``cal`` band 0 at ss_hot with the largest-offset sample.
+     - Now: ``cal`` prints the swing per side during calibration. With a fixed bench tone of 0.25 V per side
+       it is 0.35 to 0.39 V at tt and 0.25 to 0.43 V over the corners, so bands 0 and 1 at ss_hot (0.25 and
+       0.28 V) sit under the 0.3 V floor. The gain loss there is 0 and 0.09 dB without mismatch. This stays open
+       until the model runs the lowest tone with mismatch. Later: ``model`` loss_db over 30 samples at the
+       lowest tone, and ``cal`` band 0 at ss_hot with the largest-offset sample.
    * - DR3
      - A model with one lumped parasitic capacitance misses the 2 dB agreement row near an S22 null.
      - Blocks a binding row
@@ -49,8 +52,8 @@ run named in the results table of the README. A run named as *later* waits for t
      - Costs margin
      - The array is budgeted with every bit on at ss_hot (500 ohm or more, MSB Ron 1 ohm or less), and each
        band's Rf is derived from the simulated Rp_total.
-     - Now: ``make capbank-ac`` gives 4.66 to 12.12 pF per side at tt (LSB 0.497 pF, monotonic) and 464 ohm
-       of parallel loss at code 15 at ss_hot, with an MSB Ron of 0.33 ohm. The 500 ohm budget is missed by 7 %,
+     - Now: ``make capbank-ac`` gives 4.66 to 12.12 pF per side at tt (LSB 0.497 pF, monotonic), 823 ohm of
+       parallel loss at code 15 at tt and 464 ohm at ss_hot, with an MSB Ron of 0.33 ohm. The 500 ohm budget is missed by 7 %,
        because the off-state capacitance of a switch wide enough for it pushes code 0 over 4.5 pF (4.66 pF
        already). It stays open, and the gain rows carry its cost.
    * - DR6
@@ -59,35 +62,38 @@ run named in the results table of the README. A run named as *later* waits for t
      - Blocks the calibration rows
      - The switch ends settle within 10 ns of a code change at ss_cold, and the bias network loads the output
        by 2 kohm or more per side.
-     - Now: ``make capbank-settle`` at ss_cold gives switch ends settled 5.9 ns (4 to 8) and 6.3 ns (8 to 4)
-       after the code edge, and a capacitance error of 0.002 and 0.004 LSB at 10 ns.
+     - Now: ``make capbank-settle`` gives switch ends settled 5.2 ns (4 to 8) and 5.5 ns (8 to 4) after the
+       code edge at tt, and 5.9 and 6.3 ns at ss_cold, where the capacitance error 10 ns after the edge is 0.002
+       and 0.004 LSB.
    * - DR7
      - mu is at most 1/abs(S22), so a 1.05 target outside 1.5 to 3 GHz is out of reach, and 40 fF of
        output-to-gate coupling takes mu to 0.998 near 10 GHz.
      - Puts the binding stability row at risk on the extracted core
      - 1.05 is budgeted only from 1.5 to 3 GHz. Gate stoppers of about 15 ohm. Output-to-gate coupling under
        15 fF in the layout. Port 2 at rf_out.
-     - Now: ``stab`` at every corner in CI, every code and band, printing 1/abs(S22) beside the least mu.
-       Later: ``stab`` on the extracted core.
+     - Now: ``stab`` at every corner in CI, every code and band. The least mu is 1.0026 at ff_cold, band 3,
+       code 15, 10 GHz, where 1/abs(S22) is 1.0029. Later: ``stab`` on the extracted core.
    * - DR8
      - At 6 dBm out and 2.4 GHz the peak RF drain current is 15.1 to 15.6 mA, and 22 mA of bias gives too
        little headroom.
      - Costs margin
      - 24 mA per side.
-     - Now: ``comp`` at every corner in CI. Later: bias swept from 20 to 26 mA at ss_hot outside CI.
+     - Now: ``comp`` at every corner in CI, 0.10 to 0.19 dB of compression (ss_hot worst). Later: bias swept
+       from 20 to 26 mA at ss_hot outside CI.
    * - DR9
      - Plain Pelgrom sizing of the comparator pair ignores the kit's length factor and leaves 0.6 mV for the
        latch.
      - Costs margin
      - Input pair at L = 0.5 um and W L of 12 um2 or more, and 1.5 mV rss for the latch.
-     - Now: ``cmpos`` with 30 samples at every corner in CI. Later: 300 samples at ss_cold outside CI.
+     - Now: ``cmpos`` with 30 samples at tt in CI, sigma 1.86 mV. Later: 300 samples at ss_cold outside CI.
    * - DR10
      - Sixteen calibration transients at 40 points per RF period take too long for CI once the core is
        extracted.
      - Misses the CI time aim
      - Each cal run stops 60 ns after done and at 1100 ns at most, with its step at most a fortieth of the RF
        period, and no planted fault aims at ``cal``.
-     - Now: ``cal`` at tt band 3 on the schematic is timed. Later: the same run on the extracted core.
+     - Now: ``cal`` at tt band 3 on the schematic took 8 min 15 s alone and 11 min 23 s with six other runs
+       beside it, and the whole sign-off 19 min 44 s on 8 cores. Later: the same run on the extracted core.
    * - DR11
      - The schematic rows can all pass while the extracted core, which the binding rows name, misses S22, gain
        or stability (40 fF of output-to-gate coupling).
@@ -101,4 +107,5 @@ run named in the results table of the README. A run named as *later* waits for t
      - Puts the binding stability row at risk
      - ``stab`` takes four single-ended ports, converts them to mixed-mode parameters, and reports the lower of
        the differential and common-mode mu, with the real vcas and vgb networks connected.
-     - Now: ``stab`` at every corner in CI (mu_dd_min, mu_cc_min, mu_min).
+     - Now: ``stab`` at every corner in CI. The common mode has the larger margin (mu_cc_min 1.018 to 1.024
+       against mu_dd_min 1.0026 to 1.0041).

@@ -33,7 +33,34 @@ ibias --> ta_bias -+-- vbdet, vndet        +--> rf_out (ac-coupled 100 ohm load)
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the whole sign-off run of 2026-12-21 (`signoff run signoff/taitune.toml`, as
+`make test` runs it) on the tree of commit 11a43d0, with every block simulated from its schematic (no layout
+is drawn yet). Worst means the worst case over the corners tt, ss_hot, ss_cold and ff_cold and the four
+bands, unless a corner is named.
+
+| row | limit | worst | where | source |
+|---|---|---|---|---|
+| calibrated S22 at the band centre | -8 dB or better | -16.7 dB (-31.5 to -16.7) | ss_hot, band 1 | schematic |
+| transducer gain at the chosen code | 6 dB or more | 8.2 dB (8.2 to 11.0) | ss_hot, band 0 | schematic |
+| compression at 6 dBm out, 2.4 GHz | 1 dB or less | 0.19 dB | ss_hot | schematic |
+| calibration time after cal_en | 1000 ns or less | 625.5 ns | ss_hot and ss_cold | schematic |
+| gain at the chosen code below the best code's | 0.3 dB or less | 0.095 dB | ss_hot, band 1 | schematic |
+| stability factor mu, 10 MHz to 10 GHz, both modes | above 1 | 1.0026 | ff_cold, band 3, code 15, 10 GHz | schematic |
+| supply current at 3.3 V, 27 C | 100 mA or less | 52.0 mA | tt | schematic |
+| whole circuit, gain after done at tt | 6 dB or more | 9.8 dB | tt, band 0 | schematic |
+| whole circuit, gain after done | 6 dB or more | 8.1 dB | ss_hot, band 0 | schematic |
+| supply current settled after a 1 us ramp | 1000 ns or less | 185 ns | ss_hot | schematic |
+| comparator offset sigma, 30 samples | 3 mV or less | 1.86 mV | tt | schematic |
+| calibrated S22, stretch | -10 dB or better | -16.7 dB | ss_hot, band 1 | schematic |
+| gain loss at 3 sigma over mismatch | 0.5 dB or less | not measured | | model, not built |
+| model against transistors, S22 at 2.0 GHz | 2 dB or less | not measured | | model, not built |
+| S22 after warming from -40 to 105 C, stretch | -6 dB or better | not measured | | model, not built |
+| logic bench, reset test, flow | no failure, no slack below 0 | not measured | | not built |
+
+The specification binds S22, gain and stability on the extracted core. Until ta_amp and ta_capbank are drawn,
+these are schematic figures, and the layouts and the configuration that will judge the extracted core stand on
+the pending list (signoff/pending). The model rows and the logic's bench, reset test and flow are not built yet
+and are listed there too. The sign-off ended SIGNOFF OPEN: every failed item is on that list.
 
 ## Use
 
