@@ -1,5 +1,3 @@
-* taitune top level
-
 .subckt taitune_core rf_inp rf_inn rf_outp rf_outn ibias band0 band1 code0 code1 code2 code3
 + det_rst det_sela det_selb cmp_clk cmp avdd dvdd gnd
 
