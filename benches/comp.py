@@ -61,7 +61,6 @@ def main():
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
     dvdd = float(os.environ["SIGNOFF_DVDD"])
     top = ngspice.top_level(folder, ROOT)
-    frequency = decks.centre(BAND)
 
     ngspice.run(sweep(BAND, header, netlist, top, dvdd), folder, "comp_sp")
     gains, _ = code_sweep(folder)
