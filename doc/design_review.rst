@@ -93,7 +93,7 @@ run named in the results table of the README. A run named as *later* waits for t
      - Each cal run stops 60 ns after done and at 1100 ns at most, with its step at most a fortieth of the RF
        period, and no planted fault aims at ``cal``.
      - Now: ``cal`` at tt band 3 on the schematic took 8 min 15 s alone and 11 min 23 s with six other runs
-       beside it, and the whole sign-off 19 min 44 s on 8 cores. Later: the same run on the extracted core.
+       beside it. The whole sign-off took 19 min 44 s on 8 cores, and the whole of CI 26 min on a clean clone. Later: the same run on the extracted core.
    * - DR11
      - The schematic rows can all pass while the extracted core, which the binding rows name, misses S22, gain
        or stability (40 fF of output-to-gate coupling).
