@@ -85,7 +85,8 @@ and ss_cold), `make capbank-ac` (C and parallel R per side at every code, tt and
 
 | folder | contents |
 |---|---|
-| xschem | leaf-cell schematics and symbols |
+| xschem | leaf-cell schematics and symbols, written from the size tables in tools by `make schematics` |
+| tools | the size tables of the leaf cells and the writer of their schematics |
 | spice | the tank model and the top level |
 | rtl | the calibration logic and its d_cosim wrapper |
 | benches | ngspice testbenches and the command benches of the sign-off |
