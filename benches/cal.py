@@ -39,6 +39,8 @@ ccode2 code2 0 10f
 ccode3 code3 0 10f
 cdone done 0 10f
 
+* gear integration: the trapezoidal rule stalled at a clock edge on the extracted core (design failures)
+.option method=gear
 .save v(rf_outp) v(rf_outn) v(done) v(cal_en) v(code0) v(code1) v(code2) v(code3)
 .control
 set wr_singlescale

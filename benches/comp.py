@@ -20,6 +20,8 @@ SMALL = 0.02
 STEPS_DB = [0, 1, 2, 3, 4]
 RUN = 40e-9
 WINDOW = 10e-9
+# the bench current, 100 uA for 24 mA a side; the bias sweep outside CI sets it from 83.3 to 108.3 uA
+BIAS_UA = float(os.environ.get("SIGNOFF_IBIAS_UA", "100"))
 
 
 def transients(header, netlist, top, dvdd, code, amplitudes, name):
@@ -36,7 +38,7 @@ destroy all""")
     return f"""* taitune compression at 2.4 GHz
 {decks.includes(header, netlist, ROOT, top)}
 .param code={code} amplitude={SMALL}
-{decks.core()}{decks.supplies()}{decks.band_pins(BAND, dvdd)}{decks.tone("{amplitude}", frequency)}
+{decks.core()}{decks.supplies(BIAS_UA)}{decks.band_pins(BAND, dvdd)}{decks.tone("{amplitude}", frequency)}
 .save v(rf_outp) v(rf_outn)
 .control
 set wr_singlescale

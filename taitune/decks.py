@@ -17,10 +17,10 @@ def time_step(frequency):
     return 1 / frequency / 48 / 1.0173
 
 
-def supplies():
-    return """vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
-iibias avdd ibias 100u
+def supplies(ibias_ua=100):
+    return f"""vavdd avdd 0 {{vdd}}
+vdvdd dvdd 0 {{dvdd}}
+iibias avdd ibias {ibias_ua:.4g}u
 """
 
 
