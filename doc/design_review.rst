@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work against the specification, by working concrete cases through it.
 The table keeps each finding with its failing case, its severity, the fix, and the test or run that covers it.
-A run named as *now* is part of ``make test`` or a make target of this tree, and its figure is quoted from the
-run named in the results table of the README. A run named as *later* waits for the part that it needs.
+A run named as *now* is part of ``make test`` or a make target of this tree, and names the commit whose run gave
+its figure; figures marked extracted come from the netlist extracted from the drawn core. A run named as *later*
+waits for the part that it needs (the loop model, the logic's benches and its flow).
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +24,8 @@ run named in the results table of the README. A run named as *later* waits for t
      - Window bisection over the whole array with symmetric probes k - d and k + d, d = min(2, k, 15 - k),
        and a last comparison of the two remaining codes. Five comparisons at most, 32 clocks.
      - Now: ``make test-search`` sweeps a modelled peak from -1 to 16 in 0.05 code steps in every band and
-       expects the nearest code. Later: ``cal`` band 3 at ss_hot runs in CI once the corners close.
+       expects the nearest code. ``cal`` in every band at every corner in CI; band 3 at ss_hot ends on code 0,
+       the best code, with S22 of -13.74 dB (extracted, 25750a9).
    * - DR2
      - At 0.1 V peak the holds one code from the peak differ by 4 to 10 mV, below the 3 sigma comparator offset,
        so the loop settles 1 to 2 codes off.
@@ -31,10 +33,13 @@ run named in the results table of the README. A run named as *later* waits for t
      - The calibration tone gives 0.3 to 0.45 V peak per side at every corner, and the 3 sigma offset of
        comparator and detector stays below a third of one code's difference in held level.
      - Now: ``cal`` prints the swing per side during calibration. With a fixed bench tone of 0.25 V per side
-       it is 0.35 to 0.39 V at tt and 0.25 to 0.43 V over the corners, so bands 0 and 1 at ss_hot (0.25 and
-       0.28 V) sit under the 0.3 V floor. The gain loss there is 0 and 0.09 dB without mismatch. This stays open
-       until the model runs the lowest tone with mismatch. Later: ``model`` loss_db over 30 samples at the
-       lowest tone, and ``cal`` band 0 at ss_hot with the largest-offset sample.
+       it is 0.31 to 0.36 V at tt and 0.22 to 0.40 V over the corners, and all four bands at ss_hot (0.22 to
+       0.29 V) sit under the 0.3 V floor, with a gain loss of at most 0.054 dB without mismatch (extracted,
+       25750a9). ``make crossings`` ran ``cal`` at ss_hot band 0 with five mismatch samples: four chose code
+       9, the best code, and one code 8 (loss 0.099 dB, S22 -15.3 dB). The comparator's sigma is 1.60 mV at
+       ss_cold and 1.64 mV at the lowest held level (300 samples each), the detector's A less B 0.063 mV (30
+       samples at tt); see Crossing runs. It stays open (budget_tone_swing) until the model runs the
+       lowest tone over 30 samples. Later: ``model`` loss_db over 30 samples at the lowest tone.
    * - DR3
      - A model with one lumped parasitic capacitance misses the 2 dB agreement row near an S22 null.
      - Blocks a binding row
@@ -45,67 +50,180 @@ run named in the results table of the README. A run named as *later* waits for t
      - Thin feedback-bank switches at the gate's 0.95 V do not turn on at ss_cold, so band 3 falls back to R0.
      - Costs margin, changes the band function at ss_cold
      - Thick bank switches gated at avdd through level shifters inside ta_amp.
-     - Now: ``make amp-rfb`` gives Rfb of 305, 245, 208 and 183 ohm per side in bands 0 to 3 at tt, and 312,
-       249, 211 and 184 ohm at ss_cold, so the bank switches work at ss_cold. ``comp`` runs at every corner in CI.
+     - Now: ``amp_rfb`` on the extracted core gives Rfb of 305, 265, 234 and 214 ohm per side in bands 0 to 3
+       at tt, and 315, 272, 238 and 218 ohm at ss_cold, so the bank switches work at ss_cold (``make
+       crossings``, 25750a9). ``comp`` runs at every corner in CI.
    * - DR5
      - Every bit has the same Q, so the array's loss adds with the code, and Rp_total falls from 58 to 51 ohm.
      - Costs margin
      - The array is budgeted with every bit on at ss_hot (500 ohm or more, MSB Ron 1 ohm or less), and each
        band's Rf is derived from the simulated Rp_total.
-     - Now: ``make capbank-ac`` gives 4.66 to 12.12 pF per side at tt (LSB 0.497 pF, monotonic), 823 ohm of
-       parallel loss at code 15 at tt and 464 ohm at ss_hot, with an MSB Ron of 0.33 ohm. The 500 ohm budget is missed by 7 %,
-       because the off-state capacitance of a switch wide enough for it pushes code 0 over 4.5 pF (4.66 pF
-       already). It stays open, and the gain rows carry its cost.
+     - Now: ``capbank_ac`` on the extracted core gives 6.33 to 13.12 pF per side at tt and 6.76 to 14.70 pF
+       at ss_hot, monotonic with a least step of 0.344 pF over the crossings, and 819 ohm of parallel loss at
+       code 15 at tt and 444 ohm at ss_hot (``make capbank-ac`` and ``make crossings``, 25750a9). The 500 ohm
+       budget is missed by 11 %, and code 0 holds 6.8 pF against 4.5 pF, mostly the kit switch's own stripes
+       and gate contacts. It stays open (budget_array_loss), and the gain rows carry its cost.
    * - DR6
      - With 10 kohm bias resistors the MSB switch node settles in 42 ns, so the held swing belongs to the wrong
        code.
      - Blocks the calibration rows
      - The switch ends settle within 10 ns of a code change at ss_cold, and the bias network loads the output
        by 2 kohm or more per side.
-     - Now: ``make capbank-settle`` gives switch ends settled 5.2 ns (4 to 8) and 5.5 ns (8 to 4) after the
-       code edge at tt, and 5.9 and 6.3 ns at ss_cold, where the capacitance error 10 ns after the edge is 0.002
-       and 0.004 LSB.
+     - Now: ``capbank_settle`` on the extracted core settles the switch ends 6.1 ns (4 to 8) and 6.4 ns
+       (8 to 4) after the code edge at tt, 6.7 and 7.1 ns at ss_cold, and 8.4 and 8.9 ns at ss_hot, the worst
+       of the ten corners and crossings, where the capacitance error 10 ns after the edge is at most 0.0083 LSB
+       (``make crossings``, 25750a9).
    * - DR7
      - mu is at most 1/abs(S22), so a 1.05 target outside 1.5 to 3 GHz is out of reach, and 40 fF of
        output-to-gate coupling takes mu to 0.998 near 10 GHz.
      - Puts the binding stability row at risk on the extracted core
      - 1.05 is budgeted only from 1.5 to 3 GHz. Gate stoppers of about 15 ohm. Output-to-gate coupling under
        15 fF in the layout. Port 2 at rf_out.
-     - Now: ``stab`` at every corner in CI, every code and band. The least mu is 1.0026 at ff_cold, band 3,
-       code 15, 10 GHz, where 1/abs(S22) is 1.0029. Later: ``stab`` on the extracted core.
+     - Now: ``stab`` on the extracted core at every corner in CI, every code and band. The least mu is 1.0020
+       at ss_cold, band 0, code 0, 10 GHz, where 1/abs(S22) is 1.0022 (d31e47b). The output-to-gate coupling
+       read from the extracted netlist is 0.031 fF (p side) and 0.029 fF (n side) against the 15 fF budget.
    * - DR8
      - At 6 dBm out and 2.4 GHz the peak RF drain current is 15.1 to 15.6 mA, and 22 mA of bias gives too
        little headroom.
      - Costs margin
      - 24 mA per side.
-     - Now: ``comp`` at every corner in CI, 0.10 to 0.19 dB of compression (ss_hot worst). Later: bias swept
-       from 20 to 26 mA at ss_hot outside CI.
+     - Now: ``comp`` on the extracted core at every corner in CI, 0.097 to 0.21 dB of compression (ss_hot
+       worst, d31e47b). ``make crossings`` sweeps the bench current over 83.3, 100 and 108.3 uA (nominally 20,
+       24 and 26 mA a side) at ss_hot: 0.31, 0.21 and 0.19 dB (extracted, 25750a9), so the bias keeps its headroom.
    * - DR9
      - Plain Pelgrom sizing of the comparator pair ignores the kit's length factor and leaves 0.6 mV for the
        latch.
      - Costs margin
      - Input pair at L = 0.5 um and W L of 12 um2 or more, and 1.5 mV rss for the latch.
-     - Now: ``cmpos`` with 30 samples at tt in CI, sigma 1.86 mV. Later: 300 samples at ss_cold outside CI.
+     - Now: ``cmpos`` with 30 samples at tt in CI, sigma 1.75 mV (d31e47b). ``make crossings`` with 300
+       samples: 1.60 mV at ss_cold with 0.99 V of input common mode, and 1.64 mV at ss, 3.0 V, 105 C with
+       typical passives (ff transistors) at 0.90 V, the lowest held level of the crossings (25750a9).
    * - DR10
      - Sixteen calibration transients at 40 points per RF period take too long for CI once the core is
        extracted.
      - Misses the CI time aim
      - Each cal run stops 60 ns after done and at 1100 ns at most, with its step at most a fortieth of the RF
        period, and no planted fault aims at ``cal``.
-     - Now: ``cal`` at tt band 3 on the schematic took 8 min 15 s alone and 11 min 23 s with six other runs
-       beside it. The whole sign-off took 19 min 44 s on 8 cores, and the whole of CI 26 min on a clean clone. Later: the same run on the extracted core.
+     - Now: ``cal`` at tt band 3 took 8 min 15 s alone on the schematic, and 5 min 9 s alone on the extracted
+       core (d31e47b; the extraction joins parallel fingers into devices of at most 140 um). With Gear
+       integration the sixteen cases take 316 to 382 s each with seven other runs beside them (25750a9), and
+       ``cal`` has 12 minutes. CI took 1322 s for commit 4611a30.
    * - DR11
      - The schematic rows can all pass while the extracted core, which the binding rows name, misses S22, gain
        or stability (40 fF of output-to-gate coupling).
      - Blocks binding rows at release
      - A configuration of kind analog for the drawn core measures s22_db, gt_db and mu_min on the extracted
        netlist at every corner, and the calibrated code is chosen with the extracted core in place.
-     - Later: comes with the layout of ta_amp and ta_capbank. Listed as pending.
+     - Now: signoff/ta_core.toml judges the drawn core: zero DRC errors, an LVS match and core_s22 at every
+       corner and band, worst -13.74 dB at ss_hot band 3 (CI, d31e47b). In signoff/taitune.toml ta_core is
+       listed with its layout, so every row runs on the extracted netlist.
    * - DR12
      - mu taken through baluns sees only the differential mode, so a missing vcas bypass or common-mode
        feedback through the cascodes passes.
      - Puts the binding stability row at risk
      - ``stab`` takes four single-ended ports, converts them to mixed-mode parameters, and reports the lower of
        the differential and common-mode mu, with the real vcas and vgb networks connected.
-     - Now: ``stab`` at every corner in CI. The common mode has the larger margin (mu_cc_min 1.018 to 1.024
-       against mu_dd_min 1.0026 to 1.0041).
+     - Now: ``stab`` at every corner in CI. On the extracted core the common mode has the larger margin
+       (mu_cc_min 1.014 to 1.020, d31e47b).
+   * - DR13
+     - The loop leaned one code up: in the sign-off run of 11a43d0 it chose one code above the best in 6 of
+       16 runs and never below, and at ff_cold band 1 code 10 (S22 -17.6 dB) over code 9 (-33.7 dB). The
+       comparator clock rose 0.08 ns before hold B's switch opened, and the same code held as A read 2.3 mV
+       below itself held as B.
+     - Costs margin, blocks the agreement row
+     - The comparator is clocked half a period after hold B opens (113f521), and the detector's transfer
+       rose from 0.51 to 0.62 to 0.63 to 0.68 (82bfd9c). See the design failures.
+     - Now: ``cal`` at ff_cold band 1 reads the same code held as A and as B to 0.01 mV and picks code 9. The
+       held steps from the best code there are 1.1 mV (code 8) and 4.5 mV (code 10) against the comparator's
+       1.6 to 1.75 mV sigma, so the smaller one does not clear it. On the extracted core with Gear the loop
+       chose one code below the best in 5 of 16 runs and never above (loss at most 0.063 dB, S22 -15.4 dB at
+       worst, ss_cold band 2; 25750a9), and in 1 of 5 mismatch samples at ss_hot band 0 (0.099 dB); the cause
+       of that lean is not found. Later: the model carries it.
+   * - DR14
+     - The extracted netlist is flat, so the model's separate AC runs of ta_amp and ta_capbank have no cells;
+       near the S22 null 0.15 pF moves S22 by up to 16 dB.
+     - Blocks the agreement row
+     - The model takes the output admittance from the extracted ta_core; amp_rfb, capbank_ac and
+       capbank_settle run on ta_core.
+     - Now: the three block benches run on the extracted core (``make amp-rfb``, ``make capbank-ac``,
+       ``make capbank-settle``, ``make crossings``). Later: ``model`` printing Y, gm, Rp and C at every
+       corner.
+   * - DR15
+     - The model's replay needs each sample's comparator and detector offsets at three temperatures and the
+       band's held level, which other benches' runs cannot share.
+     - Blocks the mismatch loss row
+     - Each model run simulates its own comparator bisection and detector hold with its own seed.
+     - Now: ``detos`` holds A and B at equal tone with the loop's timing (sigma 0.063 mV over 30 samples at
+       tt, ``make crossings``, 25750a9). Later: ``model`` over 30 samples, printing each sample's offsets.
+   * - DR16
+     - Magic extracts each of the core's 2,979 fingers as a device, which could push each cal run past its
+       time limit.
+     - Misses the CI time aim, blocks binding rows by time-out
+     - Time cal at tt band 3 on the extracted core before the layout is listed, and set ``minutes`` from it.
+     - Now: the first extraction simulated eight times slower than the schematic (197 s against 26 s for the
+       first 80 ns), set by the devices and not the wiring; the extraction now joins parallel fingers into
+       devices of at most 140 um, and the run takes 5 min 9 s alone (d31e47b). ``cal`` has 12 minutes and
+       ``comp`` 6.
+   * - DR17
+     - With cal_en low from time zero every output of the logic is unknown until the third clock edge, and a
+       stopped clock never resets it.
+     - Blocks the reset row
+     - cal_en low resets the state asynchronously, and its release passes the synchroniser.
+     - Later: the logic's reset test from time zero, with the clock running and stopped (pending:
+       logic_reset).
+   * - DR18
+     - A slip planted in a drawn block's schematic reaches no simulation once the layout is listed.
+     - Blocks the faults check
+     - Circuit faults go into blocks that stay schematic, and the drawn core's fault into the layout script.
+     - Now: tests/faults/cmp_pair_decade.patch draws ta_cmp's input pair a decade narrow; comparator_offset
+       catches it (5.68 mV against 3 mV over 30 samples at tt, a patched copy of 7a4dad9). The layout fault
+       leaves one cascode finger's drain open, caught by LVS (CI, d31e47b). Later: the fault that moves the
+       model's loss, and the logic fault.
+   * - DR19
+     - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so .noise reads low wherever a thick
+       switch is on.
+     - Costs a datasheet figure
+     - Take the noise where no thick switch is on, or add each on switch's 4kT/Ron in the model.
+     - Later: ``model`` noise estimate at band 0, code 0 beside the corrected one.
+   * - DR20
+     - The replica bias loop in ta_bias is a feedback loop whose stability no bench showed.
+     - Costs margin
+     - A step of the bench current from 100 to 105 uA with the core as the load of vgb and vcas.
+     - Now: ``biasloop`` (``make bias-loop`` and ``make crossings``): no overshoot at any of the ten corners
+       and crossings, vgb within 5 % of its step in 100 to 204 ns (25750a9).
+   * - DR21
+     - DR7 put the edge of output-to-gate coupling near 40 fF by hand; the review found 120 fF harmless and
+       250 fF unstable.
+     - Costs margin
+     - Keep 15 fF as the layout's target and read the figure from the extracted netlist.
+     - Now: 0.031 fF and 0.029 fF per side on the extracted netlist, and mu_min 1.0020 on the extracted core
+       (DR7).
+
+Repairs from the review of the first circuit
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 44 50
+
+   * - Tag
+     - Repair
+     - Test or run
+   * - R1
+     - The schematic writer is gone; each leaf is an xschem schematic edited as itself, with instance arrays
+       and the reason for each size beside its device.
+     - Netgen against the netlists before the change: ta_bias, ta_det and ta_cmp, and the old ta_amp with
+       ta_capbank against ta_ctrl, ta_amp and ta_capbank, each "Circuits match uniquely" (267c4a2).
+   * - R2
+     - The design failures speak in the project's terms, and the tone figure agrees with the bench (0.25 V per
+       side).
+     - Read against benches/cal.py.
+   * - R3
+     - The loop's lean towards the higher code (DR13).
+     - See DR13.
+   * - R4
+     - The array's range and loss on the extracted core.
+     - See DR5.
+   * - R5
+     - The stability of the replica bias loop (DR20).
+     - See DR20.

@@ -42,21 +42,26 @@ and the capacitor array above that, each mirror-symmetric about the differential
 
 ## Results
 
-Figures on the extracted core, from the sign-off runs of commit d31e47b (CI and a local run of the same tree);
-the pending list says what is not yet met.
+Figures on the extracted core. The calibration rows come from `signoff sim cal` at tt, ss_hot, ss_cold and
+ff_cold in bands 0 to 3 on the tree of commit 25750a9, the others from the sign-off runs of commit d31e47b (CI
+and a local run of the same tree), whose decks are unchanged since. The pending list says what is not yet met.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| s22_calibrated | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted, 15 of 16 runs (ss_cold band 1 stalls) |
-| gain | at least 6 dB | 7.19 dB | ss_hot band 0 | extracted, 15 of 16 runs |
-| calibration_time | at most 1000 ns | 625.5 ns | | extracted, 15 of 16 runs |
-| calibration_gain_loss | at most 0.3 dB | 0.012 dB | | extracted, 15 of 16 runs |
-| compression | at most 1 dB | 0.21 dB | ss_hot | extracted |
-| stability | mu at least 1 | 1.0020 | ss_cold band 0 code 0, 10 GHz | extracted |
-| supply_current | at most 100 mA | 53.7 mA | tt | extracted |
-| startup | at most 1000 ns | 202 ns | | extracted |
-| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples (local run) | schematic (ta_cmp) |
-| core_s22 | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted, ta_core configuration |
+| s22_calibrated | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted, 16 runs, 25750a9 |
+| gain | at least 6 dB | 7.19 dB | ss_hot band 0 | extracted, 16 runs, 25750a9 |
+| calibration_time | at most 1000 ns | 625.5 ns | | extracted, 16 runs, 25750a9 |
+| calibration_gain_loss | at most 0.3 dB | 0.063 dB | ss_cold band 2 | extracted, 16 runs, 25750a9 |
+| function | at least 6 dB after calibration | 7.08 dB | ss_hot band 0 | extracted, 16 runs, 25750a9 |
+| compression | at most 1 dB | 0.21 dB | ss_hot | extracted, d31e47b |
+| stability | mu at least 1 | 1.0020 | ss_cold band 0 code 0, 10 GHz | extracted, d31e47b |
+| supply_current | at most 100 mA | 53.7 mA | tt | extracted, d31e47b |
+| startup | at most 1000 ns | 202 ns | | extracted, d31e47b |
+| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples (local run) | schematic (ta_cmp), d31e47b |
+| core_s22 | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted, ta_core configuration, d31e47b |
+
+The runs outside CI, at the crossings of the specification's ranges and over mismatch, are recorded in
+doc/crossings.md.
 
 ## Use
 
@@ -79,9 +84,9 @@ is signed off. SIGNOFF OPEN means that every failed item is on the pending list.
 build/layout/ta_core.spice. The layout picture above comes from `make doc/ta_core_layout.png`.
 
 Runs outside CI are make targets: `make crossings` (each block's shortest bench at the crossings of the
-specification's ranges and the long mismatch runs, from characterise/crossings.toml, recorded in
-doc/crossings.md), `make amp-rfb`, `make capbank-ac` (extracted and schematic), `make capbank-settle` and
-`make bias-loop`.
+specification's ranges, the long mismatch runs and the bias sweep, from characterise/crossings.toml, recorded in
+doc/crossings.md from the tables of `python3 characterise/table.py`), `make amp-rfb`, `make capbank-ac` (extracted
+and schematic), `make capbank-settle` and `make bias-loop`.
 
 ## Layout of the tree
 
@@ -95,5 +100,5 @@ doc/crossings.md), `make amp-rfb`, `make capbank-ac` (extracted and schematic), 
 | taitune | measurement code that the benches use |
 | tests | unit tests, the Icarus search test, test inputs (cases) and planted faults |
 | signoff | the sign-off configurations, the locked specification tables and the pending list |
-| characterise | the configuration of the runs outside CI |
+| characterise | the configuration of the runs outside CI and the script that prints their tables |
 | doc | the design review table, the design failures, the crossing runs and the layout picture |

@@ -141,13 +141,18 @@ every generated device cell came out empty without an error. The word is now `on
 
 ## Calibration transient stalled at a clock edge
 
-At ss_cold the `cal` transient stalls with trapezoidal steps under 1e-14 s: band 3 with a step of a fortieth of
+At ss_cold the `cal` transient stalled with trapezoidal steps under 1e-14 s: band 3 with a step of a fortieth of
 the period, and, after the step went to a forty-eighth, band 1 at the first rising clock edge (5.0005 ns), where
-it had not finished after 12 minutes in sign-off. Runs to 30 ns from the same deck pass the edge at once with a
+it had not finished after 12 minutes in sign-off. Runs to 30 ns from the same deck passed the edge at once with a
 tenth of the default relative tolerance, with Gear integration, or with a step 4 % shorter; slower clock edges
-(300 ps) do not help. The whole run with reltol 1e-4 still stalled at ss_cold band 1 and stopped with a time step
-too small at tt band 3 (128.6 ns, at the source of a ta_ctrl driver), so that change was dropped. The cause is
-not found; the case stays open on the pending list.
+(300 ps) did not help. The whole run with reltol 1e-4 still stalled at ss_cold band 1 and stopped with a time step
+too small at tt band 3 (128.6 ns, at the source of a ta_ctrl driver), so that change was dropped.
+
+The trapezoidal rule does not damp a fast mode, and after a breakpoint its error estimate can keep cutting the
+step; Gear's second-order rule damps such modes. Which node rang was not found. `cal` now integrates with Gear,
+and all sixteen cases finish in 316 to 382 s with every row met (`signoff sim cal` at tt, ss_hot, ss_cold and
+ff_cold in bands 0 to 3, tree of commit 25750a9). Gear moved one decision: at ss_cold band 2 the loop now stops
+one code below the best (0.063 dB, S22 -15.4 dB).
 
 ## Supply fault too heavy to simulate
 
