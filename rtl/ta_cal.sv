@@ -17,7 +17,8 @@ module ta_cal (
     logic       enable_meta, enable_sync;
     logic [1:0] band_meta, band_sync, band_run;
 
-    logic       running;
+    logic       running, armed;
+    logic [3:0] code_search;
     logic [2:0] phase;
     logic [3:0] lo, hi;
 
@@ -28,15 +29,24 @@ module ta_cal (
     logic       rst_window, sela_window, selb_window, cmp_window;
     logic       rst_late, sela_late, selb_late, cmp_late;
 
-    // input synchronisers
-    always_ff @(posedge clk) begin
-        enable_meta <= cal_en;
-        enable_sync <= enable_meta;
-        band_meta   <= band;
-        band_sync   <= band_meta;
+    // cal_en low clears the logic at once, with or without a clock; its release passes two flops
+    always_ff @(posedge clk or negedge cal_en) begin
+        if (!cal_en) begin
+            enable_meta <= 1'b0;
+            enable_sync <= 1'b0;
+            band_meta   <= 2'd0;
+            band_sync   <= 2'd0;
+        end else begin
+            enable_meta <= 1'b1;
+            enable_sync <= enable_meta;
+            band_meta   <= band;
+            band_sync   <= band_meta;
+        end
     end
 
-    assign start_code = START_CODES[band_sync*4 +: 4];
+    // until the first probe the code is the start code of the band pins, which are static
+    assign start_code = START_CODES[band*4 +: 4];
+    assign code       = armed ? code_search : start_code;
     assign sum        = {1'b0, lo} + {1'b0, hi};
     assign mid        = sum[4:1];
 
@@ -57,15 +67,27 @@ module ta_cal (
         end
     end
 
-    // search, restarted by cal_en low or a new band
-    always_ff @(posedge clk) begin
-        if (!enable_sync || band_sync != band_run) begin
-            band_run <= band_sync;
+    // search, restarted by a new band
+    always_ff @(posedge clk or negedge enable_sync) begin
+        if (!enable_sync) begin
+            band_run <= 2'd0;
             running  <= 1'b1;
+            armed    <= 1'b0;
             phase    <= 3'd0;
             lo       <= 4'd0;
             hi       <= 4'd15;
-            code     <= start_code;
+            code_search <= 4'd0;
+            done     <= 1'b0;
+            rst_window  <= 1'b0;
+            sela_window <= 1'b0;
+            selb_window <= 1'b0;
+            cmp_window  <= 1'b0;
+        end else if (armed && band_sync != band_run) begin
+            running  <= 1'b1;
+            armed    <= 1'b0;
+            phase    <= 3'd0;
+            lo       <= 4'd0;
+            hi       <= 4'd15;
             done     <= 1'b0;
             rst_window  <= 1'b0;
             sela_window <= 1'b0;
@@ -74,13 +96,17 @@ module ta_cal (
         end else if (running) begin
             case (phase)
                 3'd0: begin
-                    code        <= probe_a;
+                    if (!armed) begin
+                        armed    <= 1'b1;
+                        band_run <= band_sync;
+                    end
+                    code_search <= probe_a;
                     rst_window  <= 1'b1;
                     sela_window <= 1'b1;
                 end
                 3'd1: rst_window <= 1'b0;
                 3'd2: begin
-                    code        <= probe_b;
+                    code_search <= probe_b;
                     rst_window  <= 1'b1;
                     sela_window <= 1'b0;
                     selb_window <= 1'b1;
@@ -94,7 +120,7 @@ module ta_cal (
                 default: begin
                     cmp_window <= 1'b0;
                     if (last) begin
-                        code    <= cmp ? lo : hi;
+                        code_search <= cmp ? lo : hi;
                         done    <= 1'b1;
                         running <= 1'b0;
                     end else if (cmp) begin
@@ -111,11 +137,18 @@ module ta_cal (
     // Reset and hold switches close half a clock late and open on time, so hold A is open before the reset
     // and hold B close, whatever the skew of their drivers. The comparator clock rises half a clock after
     // hold B opens, because a decision taken while B still tracks favours B.
-    always_ff @(negedge clk) begin
-        rst_late  <= rst_window;
-        sela_late <= sela_window;
-        selb_late <= selb_window;
-        cmp_late  <= cmp_window;
+    always_ff @(negedge clk or negedge enable_sync) begin
+        if (!enable_sync) begin
+            rst_late  <= 1'b0;
+            sela_late <= 1'b0;
+            selb_late <= 1'b0;
+            cmp_late  <= 1'b0;
+        end else begin
+            rst_late  <= rst_window;
+            sela_late <= sela_window;
+            selb_late <= selb_window;
+            cmp_late  <= cmp_window;
+        end
     end
 
     assign det_rst  = rst_window & rst_late;
