@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORES ?= $(shell nproc)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all build netlists rtl layout test test-python test-search signoff amp-rfb capbank-ac capbank-settle bias-loop crossings clean
+.PHONY: all build netlists rtl layout test test-python test-search signoff amp-rfb capbank-ac capbank-settle bias-loop crossings datasheet touchstone plots clean
 
 all: build
 	$(SIM) cal --corner tt --at band=0,1,2,3
@@ -78,6 +78,18 @@ bias-loop: build
 # each block's shortest bench at the crossings of the ranges, and the long mismatch runs, outside CI
 crossings: build
 	status=0; signoff run -j $(CORES) characterise/crossings.toml 2>&1 | tee build/crossings.log || status=$$?; exit $$status
+
+# the datasheet's curves at tt, supply current and stability at every corner, outside CI
+datasheet: build
+	status=0; signoff run -j $(CORES) characterise/datasheet.toml 2>&1 | tee build/datasheet.log || status=$$?; exit $$status
+
+# Touchstone files of the core with its tank at each band's calibrated code, never committed
+touchstone:
+	@ls build/signoff/datasheet/spec/datasheet/tt_band_*/*.s4p > /dev/null || { echo "run make datasheet first"; exit 1; }
+	mkdir -p build/touchstone && cp build/signoff/datasheet/spec/datasheet/tt_band_*/*.s4p build/touchstone/
+
+plots:
+	python3 characterise/plots.py doc
 
 clean:
 	rm -rf build
