@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORES ?= $(shell nproc)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all build netlists rtl layout test test-python test-search signoff amp-rfb capbank-ac capbank-settle bias-loop crossings clean
+.PHONY: all build netlists rtl layout test test-python test-logic signoff amp-rfb capbank-ac capbank-settle bias-loop crossings clean
 
 all: build
 	$(SIM) cal --corner tt --at band=0,1,2,3
@@ -49,13 +49,16 @@ build/ta_cal.vvp: rtl/ta_cal_cosim.sv rtl/ta_cal.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
 
-test: build test-python test-search signoff
+test: build test-python test-logic signoff
 
 test-python:
 	python3 -m pytest -q tests
 
-test-search:
-	bash tests/rtl/run_search.sh
+# the figures are judged by signoff too, this stops make test early
+test-logic:
+	@mkdir -p build
+	python3 benches/logic.py | tee build/logic.txt
+	@grep -qx 'failures = 0' build/logic.txt && grep -qx 'unknown_outputs = 0' build/logic.txt
 
 signoff: build
 	status=0; for config in $(CONFIGS); do \

@@ -23,9 +23,9 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
      - Blocks a binding row
      - Window bisection over the whole array with symmetric probes k - d and k + d, d = min(2, k, 15 - k),
        and a last comparison of the two remaining codes. Five comparisons at most, 32 clocks.
-     - Now: ``make test-search`` sweeps a modelled peak from -1 to 16 in 0.05 code steps in every band and
-       expects the nearest code. ``cal`` in every band at every corner in CI; band 3 at ss_hot ends on code 0,
-       the best code, with S22 of -13.74 dB (extracted, 25750a9).
+     - Now: the ``logic`` bench (``make test-logic``) sweeps a modelled peak from -1 to 16 in 0.05 code steps
+       in every band and expects the nearest code. ``cal`` in every band at every corner in CI; band 3 at
+       ss_hot ends on code 0, the best code, with S22 of -13.74 dB (extracted, 25750a9).
    * - DR2
      - At 0.1 V peak the holds one code from the peak differ by 4 to 10 mV, below the 3 sigma comparator offset,
        so the loop settles 1 to 2 codes off.
