@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORES ?= $(shell nproc)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all build netlists rtl layout test test-python test-search signoff amp-rfb capbank-ac capbank-settle bias-loop crossings clean
+.PHONY: all build netlists rtl layout flow test test-python test-search signoff amp-rfb capbank-ac capbank-settle bias-loop crossings clean
 
 all: build
 	$(SIM) cal --corner tt --at band=0,1,2,3
@@ -48,6 +48,10 @@ doc/ta_core_layout.png: build/layout/ta_core.gds layout/plot.py
 build/ta_cal.vvp: rtl/ta_cal_cosim.sv rtl/ta_cal.sv
 	@mkdir -p build
 	iverilog -g2012 -o $@ $^
+
+# the stock OpenROAD flow of the calibration logic, into build/flow
+flow:
+	bash flow/run.sh
 
 test: build test-python test-search signoff
 

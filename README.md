@@ -83,6 +83,10 @@ is signed off. SIGNOFF OPEN means that every failed item is on the pending list.
 `make layout` writes build/layout/ta_core.gds and the netlist that the benches simulate,
 build/layout/ta_core.spice. The layout picture above comes from `make doc/ta_core_layout.png`.
 
+`make flow` takes the calibration logic (rtl/ta_cal.sv) through the stock OpenROAD flow under `FLOW_HOME` on
+sky130hd to a routed GDS in build/flow, with a 20 ns clock, the slow and fast corners and a 5 % derate. The
+sign-off's `flow` bench runs it and prints its routing and antenna violations and its worst setup and hold slack.
+
 Runs outside CI are make targets: `make crossings` (each block's shortest bench at the crossings of the
 specification's ranges, the long mismatch runs and the bias sweep, from characterise/crossings.toml, recorded in
 doc/crossings.md from the tables of `python3 characterise/table.py`), `make amp-rfb`, `make capbank-ac` (extracted
@@ -96,6 +100,7 @@ and schematic), `make capbank-settle` and `make bias-loop`.
 | layout | the Magic script of ta_core, its extraction and the KLayout picture |
 | spice | the drawn core's netlist, the tank model and the top level |
 | rtl | the calibration logic and its d_cosim wrapper |
+| flow | the OpenROAD flow settings and constraints of the calibration logic |
 | benches | ngspice testbenches and the command benches of the sign-off |
 | taitune | measurement code that the benches use |
 | tests | unit tests, the Icarus search test, test inputs (cases) and planted faults |
