@@ -8,3 +8,10 @@ Inputs that the project's tests read.
 | wrdata_pulse_tran.txt | typed in: a short transient in the layout ngspice gives |
 | wrdata_empty.txt, wrdata_header_only.txt, wrdata_no_header.txt, wrdata_short_row.txt, wrdata_garbled.txt | typed in: files the reader must refuse |
 | ta_cal_search_misses.txt | listed misses of the Icarus search test, one line each as the test prints it; empty while it has none |
+| flow_corners.rpt | cut from the flow's reports/sky130hd/ta_cal/base/6_corners.rpt (`make flow`): the worst path of each group at each corner |
+| flow_final.sdc | written by the flow as results/sky130hd/ta_cal/base/6_final.sdc (`make flow`) |
+| flow_no_derate.sdc, flow_late_derate.sdc | flow_final.sdc without its derates, and with a 10 % late derate: SDCs the bench must refuse |
+| flow_slow_worse.rpt, flow_fast_worse.rpt | typed in: one path of each type at each corner, the worst at the slow corner for setup and the fast one for hold, then the other way round |
+| flow_no_fast.rpt, flow_no_paths.rpt, flow_garbled.rpt | typed in: reports the bench must refuse (no fast corner, no paths, a slack that is not a number) |
+| flow_route.json | typed in: the detailed route's metrics with 3 DRC errors and 2 antenna nets |
+| flow_route_no_antenna.json, flow_route_text_count.json, flow_route_cut.json | typed in: metrics the bench must refuse (no antenna count, a count as text, a file cut short) |
