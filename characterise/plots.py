@@ -113,7 +113,7 @@ def stability(output):
             raise SystemExit(f"{folder} holds no S-parameter runs")
         axes.semilogx(data["frequency"].real, least, label=folder.name)
     axes.axhline(1, color="grey", linestyle="--", linewidth=0.8)
-    axes.set(xlabel="frequency (Hz)", ylabel="least mu over bands and codes", ylim=(0.95, 3))
+    axes.set(xlabel="frequency (Hz)", ylabel="least mu over bands and codes", ylim=(0.99, 1.25))
     axes.grid(alpha=0.3, which="both")
     axes.legend(fontsize=7)
     figure.tight_layout()
