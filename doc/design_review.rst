@@ -169,16 +169,20 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
        stopped clock never resets it.
      - Blocks the reset row
      - cal_en low resets the state asynchronously, and its release passes the synchroniser.
-     - Later: the logic's reset test from time zero, with the clock running and stopped (pending:
-       logic_reset).
+     - Now: the ``logic`` bench's reset test runs three copies of the logic from time zero (clock running,
+       stopped low and stopped high) and counts unknown outputs while cal_en is low and after its release: 0
+       (``signoff sim logic``, b7d4b9a). On the logic before this change it counts 18. The flow times
+       recovery and removal of the reset at the slow and fast corners, all met (least removal slack 0.22 ns,
+       ``make flow``).
    * - DR18
      - A slip planted in a drawn block's schematic reaches no simulation once the layout is listed.
      - Blocks the faults check
      - Circuit faults go into blocks that stay schematic, and the drawn core's fault into the layout script.
      - Now: tests/faults/cmp_pair_decade.patch draws ta_cmp's input pair a decade narrow; comparator_offset
        catches it (5.68 mV against 3 mV over 30 samples at tt, a patched copy of 7a4dad9). The layout fault
-       leaves one cascode finger's drain open, caught by LVS (CI, d31e47b). Later: the fault that moves the
-       model's loss, and the logic fault.
+       leaves one cascode finger's drain open, caught by LVS (CI, d31e47b). tests/faults/probe_step_wrap.patch
+       drops the probe step's clamp at the bottom of the array, so probe k - d wraps to code 15; the ``logic``
+       bench counts 1529 failures under it (0 clean). Later: the fault that moves the model's loss.
    * - DR19
      - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so .noise reads low wherever a thick
        switch is on.
