@@ -231,3 +231,41 @@ Repairs from the review of the first circuit
    * - R5
      - The stability of the replica bias loop (DR20).
      - See DR20.
+
+Findings of the project's own runs
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 24 24
+
+   * - Tag
+     - Finding
+     - Severity
+     - Fix or reason for none
+     - Test or run
+   * - F1
+     - The trapezoidal ``cal`` transient on the extracted core stalled at a clock edge (ss_cold band 1, steps
+       under 1e-14 s), which voided five rows in one case.
+     - Blocks binding rows by time-out
+     - Gear integration in ``cal``; see the design failures.
+     - Now: all sixteen ``cal`` cases in CI finish (1757b70).
+   * - F2
+     - With Gear on the extracted core the loop stops one code below the code of highest small-signal gain in
+       5 of 16 runs, never above, and in 1 of 5 mismatch samples at ss_hot band 0.
+     - Costs margin, puts the agreement row at risk
+     - Cause not found. The loss stays at 0.099 dB or less and S22 at -15.3 dB or better.
+     - Now: ``cal`` in CI and ``make crossings``. Later: the model carries it (DR13).
+   * - F3
+     - At ff with high passives, 3.6 V and 105 C the common-source drain reaches 1.485 V against the thin
+       device's 1.5 V, above the 1.415 V of ff_cold, the worst corner of the specification.
+     - Costs margin
+     - None yet; the row is met at every corner and crossing.
+     - Now: ``make crossings`` (bias_drain, cs_drain).
+   * - F4
+     - The flow gives the comparator 7 ns from the falling clock edge to a settled decision at ``cmp``, a
+       budget that no transistor run has measured.
+     - Costs margin
+     - The setup slack on that path is 0.94 ns at the slow corner, so a decision up to 0.9 ns slower still
+       closes.
+     - Now: ``make flow``. Not run: the comparator's decision time at ss_cold from a transistor bench.

@@ -42,23 +42,30 @@ and the capacitor array above that, each mirror-symmetric about the differential
 
 ## Results
 
-Figures on the extracted core. The calibration rows come from `signoff sim cal` at tt, ss_hot, ss_cold and
-ff_cold in bands 0 to 3 on the tree of commit 25750a9, the others from the sign-off runs of commit d31e47b (CI
-and a local run of the same tree), whose decks are unchanged since. The pending list says what is not yet met.
+The rows of the specification with their worst figure over the four corners. The transistor rows come from CI of
+commit 1757b70; `make datasheet` on commit b81c887, after the logic's reset change, gave the same calibrated codes,
+times, S22 and gain at tt. The full datasheet, with the curves and the run behind each figure, is
+doc/datasheet.md. The pending list says what is not yet met.
 
-| row | limit | worst figure | where | source |
+| row | limit | worst figure | where | source, run |
 |---|---|---|---|---|
-| s22_calibrated | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted, 16 runs, 25750a9 |
-| gain | at least 6 dB | 7.19 dB | ss_hot band 0 | extracted, 16 runs, 25750a9 |
-| calibration_time | at most 1000 ns | 625.5 ns | | extracted, 16 runs, 25750a9 |
-| calibration_gain_loss | at most 0.3 dB | 0.063 dB | ss_cold band 2 | extracted, 16 runs, 25750a9 |
-| function | at least 6 dB after calibration | 7.08 dB | ss_hot band 0 | extracted, 16 runs, 25750a9 |
-| compression | at most 1 dB | 0.21 dB | ss_hot | extracted, d31e47b |
-| stability | mu at least 1 | 1.0020 | ss_cold band 0 code 0, 10 GHz | extracted, d31e47b |
-| supply_current | at most 100 mA | 53.7 mA | tt | extracted, d31e47b |
-| startup | at most 1000 ns | 202 ns | | extracted, d31e47b |
-| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples (local run) | schematic (ta_cmp), d31e47b |
-| core_s22 | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted, ta_core configuration, d31e47b |
+| s22_calibrated | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted, CI of 1757b70 |
+| gain | at least 6 dB | 7.19 dB | ss_hot band 0 | extracted, CI of 1757b70 |
+| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.21 dB | ss_hot | extracted, CI of 1757b70 |
+| calibration_time | at most 1000 ns | 625.5 ns | ss_hot band 0 | extracted, CI of 1757b70 |
+| calibration_gain_loss | at most 0.3 dB | 0.063 dB | ss_cold band 2 | extracted, CI of 1757b70 |
+MODELROWS| stability | mu above 1 | 1.0020 | ss_cold | extracted, CI of 1757b70 |
+| supply_current | at most 100 mA | 53.7 mA | tt | extracted, CI of 1757b70 |
+| function | at least 6 dB after calibration | 7.08 dB | ss_hot band 0 | extracted, CI of 1757b70 |
+| startup | at most 1000 ns | 202.3 ns | ss_hot | extracted, CI of 1757b70 |
+| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp), CI of 1757b70 |
+| s22_calibrated_stretch | at most -10 dB, stretch | -13.74 dB | ss_hot band 3 | extracted, CI of 1757b70 |
+| logic_bench | no failures | 0 | | RTL, `signoff sim logic` on b7d4b9a |
+| logic_reset | no unknown outputs | 0 | | RTL, `signoff sim logic` on b7d4b9a |
+| flow_violations | none | 0 | | routed logic, `signoff sim flow` on 391e23f |
+| flow_setup_slack | at least 0 ns | 0.937 ns | slow | routed logic, `signoff sim flow` on 391e23f |
+| flow_hold_slack | at least 0 ns | 0.197 ns | fast | routed logic, `signoff sim flow` on 391e23f |
+| core_s22 | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted, ta_core configuration, CI of 1757b70 |
 
 The runs outside CI, at the crossings of the specification's ranges and over mismatch, are recorded in
 doc/crossings.md.
@@ -66,8 +73,8 @@ doc/crossings.md.
 ## Use
 
 `make` builds the netlists, the logic and the layout with its extracted netlist, then runs the whole circuit
-calibrating itself at tt in each band and prints its figures. `make test` runs the unit tests, the Icarus test
-of the search and the sign-off of both configurations:
+calibrating itself at tt in each band and prints its figures. `make test` runs the unit tests, the Icarus
+benches of the logic and the sign-off of both configurations:
 
 ```
 make
@@ -87,7 +94,9 @@ build/layout/ta_core.spice. The layout picture above comes from `make doc/ta_cor
 sky130hd to a routed GDS in build/flow, with a 20 ns clock, the slow and fast corners and a 5 % derate. The
 sign-off's `flow` bench runs it and prints its routing and antenna violations and its worst setup and hold slack.
 
-Runs outside CI are make targets: `make crossings` (each block's shortest bench at the crossings of the
+Runs outside CI are make targets: `make datasheet` (the curves of the datasheet, from
+characterise/datasheet.toml), `make plots` (the datasheet's plots in doc/), `make touchstone` (the core's
+S-parameters at each band's calibrated code, in build/touchstone), MODELSWEEP`make crossings` (each block's shortest bench at the crossings of the
 specification's ranges, the long mismatch runs and the bias sweep, from characterise/crossings.toml, recorded in
 doc/crossings.md from the tables of `python3 characterise/table.py`), `make amp-rfb`, `make capbank-ac` (extracted
 and schematic), `make capbank-settle` and `make bias-loop`.
@@ -103,7 +112,7 @@ and schematic), `make capbank-settle` and `make bias-loop`.
 | flow | the OpenROAD flow settings and constraints of the calibration logic |
 | benches | ngspice testbenches and the command benches of the sign-off |
 | taitune | measurement code that the benches use |
-| tests | unit tests, the Icarus search test, test inputs (cases) and planted faults |
+| tests | unit tests, the Icarus benches of the logic, test inputs (cases) and planted faults |
 | signoff | the sign-off configurations, the locked specification tables and the pending list |
-| characterise | the configuration of the runs outside CI and the script that prints their tables |
-| doc | the design review table, the design failures, the crossing runs and the layout picture |
+| characterise | the configurations of the runs outside CI, and the scripts that print their tables and draw the datasheet's plots |
+| doc | the datasheet and its plots, the design review table, the design failures and the crossing runs |
