@@ -1,0 +1,326 @@
+"""The model's own block runs at one corner and sample, the replayed calibration, and the transistor check."""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from taitune import decks, measure, ngspice  # noqa: E402
+import model.taitune as model  # noqa: E402
+import cal  # noqa: E402
+
+TEMPERATURES = (-40, 27, 105)
+FREQUENCIES = [decks.centre(band) for band in range(4)]
+STATES = [(band, 0) for band in range(4)] + [(0, code) for code in range(1, 16)]
+BOLTZMANN = 1.380649e-23
+# held-level step of the transfer run, per side
+TRANSFER_STEP = 0.02
+
+
+def header_at(header, temperature, folder):
+    """A copy of the corner's header with its temperature replaced."""
+    text = Path(header).read_text()
+    text, count = re.subn(r"^\.temp\s+\S+", f".temp {temperature}", text, flags=re.MULTILINE)
+    if count != 1:
+        raise ngspice.SimulationError(f"{header}: expected one .temp line, found {count}")
+    path = Path(folder) / f"header_{temperature}.spice"
+    path.write_text(text)
+    return path
+
+
+def band_pins():
+    return "".join(f"vband{bit} band{bit}_s 0 {{dvdd*(floor(band/{2 ** bit})-2*floor(band/{2 ** (bit + 1)}))}}\n"
+                   f"rband{bit} band{bit}_s band{bit} 50\n" for bit in (0, 1))
+
+
+def admittance_deck(header, netlist, top, name):
+    runs = []
+    for band, code in STATES:
+        runs.append(f"""alterparam band = {band}
+alterparam code = {code}
+reset
+sp lin 4 {FREQUENCIES[0]:.4g} {FREQUENCIES[-1]:.4g}
+wrdata {name}_b{band}_c{code}.txt {decks.PORTS}
+destroy all""")
+    body = "\n".join(runs)
+    return f"""* taitune output node, band and code states
+{decks.includes(header, netlist, ROOT, top)}
+.param band=0 code=0
+{decks.core()}{decks.supplies()}{band_pins()}{decks.ports()}
+.control
+set wr_singlescale
+set wr_vecnames
+{body}
+.endc
+.end
+"""
+
+
+def node_runs(folder, name):
+    return {state: model.half_circuit(measure.s_matrix(measure.read_wrdata(folder / f"{name}_b{state[0]}_c{state[1]}.txt")))
+            for state in STATES}
+
+
+def detector_deck(header, netlist, levels):
+    """Held A less held B with the loop's timing: equal tones at each band's swing, then B one step higher."""
+    states = [(band, level, 0.0) for band, level in enumerate(levels)] + [(1, levels[1], TRANSFER_STEP)]
+    runs = []
+    for index, (band, level, step) in enumerate(states):
+        runs.append(f"""alterparam freq = {decks.centre(band):.4g}
+alterparam amp = {level:.5g}
+alterparam step = {step:.5g}
+reset
+tran 2p 125n 0 12.5p
+meas tran a_at_clock find v(outa) at=109.9n
+meas tran b_at_clock find v(outb) at=109.9n
+let difference = (a_at_clock - b_at_clock) * 1e6
+echo "held {index} $&b_at_clock $&difference"
+destroy all""")
+    body = "\n".join(runs)
+    return f"""* taitune detector holds
+.include "{header}"
+.include "{netlist}"
+vavdd avdd 0 {{vdd}}
+vdvdd dvdd 0 {{dvdd}}
+iibias avdd ibias 100u
+xbias ibias vgb vcas vbdet vndet avdd 0 ta_bias
+
+.param freq=2e9 amp=0.35 step=0
+vamp amp 0 pwl(0 {{amp}} 65n {{amp}} 65.1n {{amp + step}})
+brfp rfp_src 0 v = {{vdd}} + v(amp) * sin(2 * pi * freq * time)
+brfn rfn_src 0 v = {{vdd}} - v(amp) * sin(2 * pi * freq * time)
+rsp rfp_src rfp 50
+rsn rfn_src rfn 50
+
+* one comparison of the loop: reset and track A, reset and track B, clock half a period after B opens
+vrst rst_src 0 pwl(0 0 30n 0 30.1n {{dvdd}} 40n {{dvdd}} 40.1n 0 70n 0 70.1n {{dvdd}} 80n {{dvdd}} 80.1n 0)
+vsela sela_src 0 pwl(0 0 30n 0 30.1n {{dvdd}} 60n {{dvdd}} 60.1n 0)
+vselb selb_src 0 pwl(0 0 70n 0 70.1n {{dvdd}} 100n {{dvdd}} 100.1n 0)
+vclk clk_src 0 pwl(0 0 110n 0 110.1n {{dvdd}} 120n {{dvdd}} 120.1n 0)
+xbrst rst_src 0 0 dvdd dvdd rst sky130_fd_sc_hd__buf_2
+xbsela sela_src 0 0 dvdd dvdd sela sky130_fd_sc_hd__buf_2
+xbselb selb_src 0 0 dvdd dvdd selb sky130_fd_sc_hd__buf_2
+xbclk clk_src 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
+
+xdet rfp rfn rst sela selb outa outb vbdet vndet avdd dvdd 0 ta_det
+xcmp outa outb clk outp outn dvdd 0 ta_cmp
+xlp outp 0 0 dvdd dvdd outp_load sky130_fd_sc_hd__buf_1
+xln outn 0 0 dvdd dvdd outn_load sky130_fd_sc_hd__buf_1
+
+.control
+save outa outb
+{body}
+.endc
+.end
+"""
+
+
+def comparator_deck(header, netlist, levels, steps=10, span=0.015):
+    """Offset by bisection of the differential input, at each held level in turn."""
+    searches = []
+    for index, level in enumerate(levels):
+        searches.append(f"""alterparam vcm = {level:.5g}
+let low = -{span}
+let high = {span}
+let step = 0
+while step < {steps}
+  let middle = (low + high) / 2
+  alterparam vdiff = $&middle
+  reset
+  tran 20p 36n
+  meas tran supply find v(dvdd) at=35n
+  meas tran decision find v(outp) at=35n
+  if decision > supply / 2
+    let high = middle
+  else
+    let low = middle
+  end
+  echo "probe $&middle"
+  let step = step + 1
+end
+let offset = (low + high) / 2
+echo "offset {index} $&offset"
+""")
+    body = "\n".join(searches)
+    return f"""* taitune comparator offsets
+.include "{header}"
+.include "{netlist}"
+.param vdiff=0 vcm=0.95
+vdvdd dvdd 0 {{dvdd}}
+vip inp_src 0 {{vcm + vdiff / 2}}
+vin inn_src 0 {{vcm - vdiff / 2}}
+
+* inputs as from the hold capacitors
+rip inp_src inp 1k
+rin inn_src inn 1k
+chp inp 0 0.5p
+chn inn 0 0.5p
+
+vclk clk_src 0 pulse(0 {{dvdd}} 10n 100p 100p 9.9n 20n)
+xbclk clk_src 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
+xcmp inp inn clk outp outn dvdd 0 ta_cmp
+xlp outp 0 0 dvdd dvdd outp_load sky130_fd_sc_hd__buf_1
+xln outn 0 0 dvdd dvdd outn_load sky130_fd_sc_hd__buf_1
+
+.control
+save outp outn dvdd
+{body}
+.endc
+.end
+"""
+
+
+def echoed(log, tag, count, columns):
+    values = {}
+    for line in log.splitlines():
+        tokens = line.split()
+        if len(tokens) == columns + 2 and tokens[0] == tag:
+            values[int(tokens[1])] = [float(token) for token in tokens[2:]]
+    missing = [index for index in range(count) if index not in values]
+    if missing:
+        raise ngspice.SimulationError(f"no {tag} line for runs {missing}")
+    return [values[index] for index in range(count)]
+
+
+def comparator_noise_deck(header, netlist, level):
+    """Input-referred noise of the comparator, balanced and clocked, by .noise with the default Sparse solver."""
+    return f"""* taitune comparator noise
+.include "{header}"
+.include "{netlist}"
+vdvdd dvdd 0 {{dvdd}}
+vip inp 0 {level:.5g} ac 1
+vin inn 0 {level:.5g}
+vclk clk_src 0 {{dvdd}}
+xbclk clk_src 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
+xcmp inp inn clk outp outn dvdd 0 ta_cmp
+xlp outp 0 0 dvdd dvdd outp_load sky130_fd_sc_hd__buf_1
+xln outn 0 0 dvdd dvdd outn_load sky130_fd_sc_hd__buf_1
+.control
+noise v(xcmp.dp, xcmp.dn) vip dec 10 1e6 1e10
+setplot noise2
+let total = inoise_total
+echo "noise 0 $&total"
+.endc
+.end
+"""
+
+
+def output_noise_deck(header, netlist, top, band, code):
+    """Differential output noise of the core with its input on 50 ohm and its output on the 50 ohm load."""
+    frequency = decks.centre(band)
+    return f"""* taitune output noise
+{decks.includes(header, netlist, ROOT, top)}
+.param band={band} code={code}
+{decks.core()}{decks.supplies()}{band_pins()}
+vsource source 0 dc 0 ac 1
+rsourcep source rf_inp 50
+rsourcen rf_inn 0 50
+cloadp rf_outp loadp 100p
+cloadn rf_outn loadn 100p
+rloadp loadp 0 50
+rloadn loadn 0 50
+.control
+noise v(rf_outp, rf_outn) vsource lin 1 {frequency:.4g} {frequency:.4g}
+setplot noise1
+let density = onoise_spectrum[0]
+echo "noise 0 $&density"
+.endc
+.end
+"""
+
+
+def label(temperature):
+    return f"t{temperature + 273}"
+
+
+def replay_at(folder, header, netlist, top, temperature, tank):
+    """Admittances, holds and comparator at one temperature, and the replayed calibration of every band."""
+    name = label(temperature)
+    at = header_at(header, temperature, folder)
+    ngspice.run(admittance_deck(at, netlist, top, name), folder, f"node_{name}")
+    node = model.Node(FREQUENCIES, node_runs(folder, name))
+    swings = [model.swing(node, band, cal.TONE) for band in model.BANDS]
+
+    held = echoed(ngspice.run(detector_deck(at, netlist, [max(curve) for curve in swings]), folder, f"det_{name}"),
+                  "held", 5, 2)
+    detector = [difference * 1e-6 for _, difference in held[:4]]
+    transfer = (held[1][1] - held[4][1]) * 1e-6 / TRANSFER_STEP
+    levels = [level for level, _ in held[:4]]
+    comparator = [value[0] for value in
+                  echoed(ngspice.run(comparator_deck(at, netlist, levels), folder, f"cmp_{name}"), "offset", 4, 1)]
+
+    bands = []
+    for band in model.BANDS:
+        frequency = decks.centre(band)
+        ys = [node.at(band, code, frequency) for code in model.CODES]
+        gains = np.array([model.db(model.s21(y)) for y in ys])
+        s22 = np.array([model.db(model.s22(model.output_admittance(y))) for y in ys])
+        code = model.replay(swings[band], transfer, detector[band], comparator[band])
+        bands.append({"code": code, "best": int(np.argmax(gains)), "loss": model.gain_loss(gains, code),
+                      "gains": gains, "s22": s22, "technique": model.technique(ys[0], frequency, tank),
+                      "detector": detector[band], "comparator": comparator[band], "level": levels[band]})
+        print(f"# {temperature} C band {band}: code {code}, best {bands[-1]['best']}, loss {bands[-1]['loss']:.3f} dB, "
+              f"held {levels[band]:.4g} V, detector {detector[band] * 1e3:+.3f} mV, comparator {comparator[band] * 1e3:+.3f} mV")
+    print(f"# {temperature} C detector transfer {transfer:.3f}")
+    return node, bands
+
+
+def transistor_calibration(folder, header, netlist, top, dvdd, band=1):
+    ngspice.run(cal.transient(band, header, netlist, top, dvdd), folder, "cal_tran")
+    wave = measure.read_wrdata(folder / "cal_tran.txt")
+    time = wave["time"]
+    enabled = measure.rising_edge(time, wave["v(cal_en)"], dvdd / 2, 0)
+    measure.rising_edge(time, wave["v(done)"], dvdd / 2, enabled)
+    code = sum(int(wave[f"v(code{bit})"][-1] > dvdd / 2) << bit for bit in range(4))
+    ngspice.run(cal.sweep(band, header, netlist, top, dvdd), folder, "cal_sp")
+    gains, s22 = cal.code_sweep(folder)
+    return code, gains, s22
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    dvdd = float(os.environ["SIGNOFF_DVDD"])
+    corner_temperature = round(float(os.environ["SIGNOFF_TEMP"]))
+    sampled = os.environ.get("SIGNOFF_SEED", "").strip() != ""
+    top = ngspice.top_level(folder, ROOT)
+    tank = model.Tank.read(ROOT / "spice" / "ta_tank.spice")
+
+    temperatures = sorted(set(TEMPERATURES) | {corner_temperature})
+    runs = {temperature: replay_at(folder, header, netlist, top, temperature, tank) for temperature in temperatures}
+
+    losses = [band["loss"] for temperature in TEMPERATURES for band in runs[temperature][1]]
+    drift = []
+    for band in model.BANDS:
+        code = runs[-40][1][band]["code"]
+        drift.append(runs[105][1][band]["s22"][code])
+
+    corner = runs[corner_temperature][1]
+    for band, figures in enumerate(corner):
+        terms = ", ".join(f"{key} {value:.4g}" for key, value in figures["technique"].items())
+        print(f"# band {band} at code 0: {terms}")
+    print(f"loss_db = {max(losses):.4g}")
+    print(f"s22_drift_db = {max(drift):.4g}")
+    print(f"comparator_offset_mv = {corner[1]['comparator'] * 1e3:.4g}")
+    print(f"detector_offset_mv = {corner[1]['detector'] * 1e3:.4g}")
+    print(f"model_code = {corner[1]['code']}")
+
+    if not sampled:
+        code, gains, s22 = transistor_calibration(folder, header, netlist, top, dvdd)
+        model_s22 = corner[1]["s22"]
+        for each in model.CODES:
+            print(f"# band 1 code {each}: s22 model {model_s22[each]:.2f} dB, transistors {s22[each]:.2f} dB, "
+                  f"gain model {corner[1]['gains'][each]:.3f} dB, transistors {gains[each]:.3f} dB")
+        print(f"transistor_code = {code}")
+        print(f"s22_error_db = {abs(model_s22[corner[1]['code']] - s22[code]):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
