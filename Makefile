@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORES ?= $(shell nproc)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all build netlists rtl layout test test-python test-search signoff amp-rfb capbank-ac capbank-settle bias-loop crossings clean
+.PHONY: all build netlists rtl layout test test-python test-search signoff amp-rfb capbank-ac capbank-settle bias-loop crossings model-sweep clean
 
 all: build
 	$(SIM) cal --corner tt --at band=0,1,2,3
@@ -78,6 +78,10 @@ bias-loop: build
 # each block's shortest bench at the crossings of the ranges, and the long mismatch runs, outside CI
 crossings: build
 	status=0; signoff run -j $(CORES) characterise/crossings.toml 2>&1 | tee build/crossings.log || status=$$?; exit $$status
+
+# the model over 300 samples at every corner, outside CI
+model-sweep: build
+	status=0; signoff run -j $(CORES) characterise/model.toml 2>&1 | tee build/model_sweep.log || status=$$?; exit $$status
 
 clean:
 	rm -rf build

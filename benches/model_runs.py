@@ -121,7 +121,7 @@ save outa outb
 """
 
 
-def comparator_deck(header, netlist, levels, steps=10, span=0.015):
+def comparator_deck(header, netlist, levels, steps=11, span=0.03):
     """Offset by bisection of the differential input, at each held level in turn."""
     searches = []
     for index, level in enumerate(levels):
@@ -202,7 +202,7 @@ xcmp inp inn clk outp outn dvdd 0 ta_cmp
 xlp outp 0 0 dvdd dvdd outp_load sky130_fd_sc_hd__buf_1
 xln outn 0 0 dvdd dvdd outn_load sky130_fd_sc_hd__buf_1
 .control
-noise v(xcmp.dp, xcmp.dn) vip dec 10 1e6 1e10
+noise v(xcmp.dp, xcmp.dn) vip dec 10 1e6 1e9
 setplot noise2
 let total = inoise_total
 echo "noise 0 $&total"
@@ -228,11 +228,55 @@ rloadn loadn 0 50
 .control
 noise v(rf_outp, rf_outn) vsource lin 1 {frequency:.4g} {frequency:.4g}
 setplot noise1
-let density = onoise_spectrum[0]
+let density = onoise_spectrum
 echo "noise 0 $&density"
 .endc
 .end
 """
+
+
+def held_deck(header, netlist, top, band, codes):
+    """Hold A of the core's own detector after the loop's reset and track, with the calibration tone, code by code."""
+    frequency = decks.centre(band)
+    step = decks.time_step(frequency)
+    runs = []
+    for code in codes:
+        runs.append(f"""alterparam code = {code}
+reset
+tran {step:.4g} 60n 0 {step:.4g}
+meas tran level find v(xcore.hold_a) at=55n
+echo "held {code} $&level"
+destroy all""")
+    body = "\n".join(runs)
+    # reset from 10 to 20 ns, track from 20 to 40 ns, as in one probe of the loop
+    core = decks.core().replace(
+        "rrst det_rst 0 50", "vrst rst_s 0 pwl(0 0 10n 0 10.1n {dvdd} 20n {dvdd} 20.1n 0)\nrrst rst_s det_rst 50").replace(
+        "rsela det_sela 0 50", "vsela sela_s 0 pwl(0 0 10n 0 10.1n {dvdd} 40n {dvdd} 40.1n 0)\nrsela sela_s det_sela 50")
+    return f"""* taitune held level by code, band {band}
+{decks.includes(header, netlist, ROOT, top)}
+.param code=0
+{core}{decks.supplies()}{band_pins()}{decks.tone(cal.TONE, frequency)}
+.param band={band}
+.option method=gear
+.save v(xcore.hold_a)
+.control
+{body}
+.endc
+.end
+"""
+
+
+def held_levels(folder, header, netlist, top, band, codes):
+    log = ngspice.run(held_deck(header, netlist, top, band, codes), folder, f"held_b{band}")
+    values = {}
+    for line in log.splitlines():
+        tokens = line.split()
+        if len(tokens) == 3 and tokens[0] == "held":
+            values[int(tokens[1])] = float(tokens[2])
+    missing = [code for code in codes if code not in values]
+    if missing:
+        raise ngspice.SimulationError(f"no held level for codes {missing}")
+    return values
 
 
 def label(temperature):
@@ -254,6 +298,8 @@ def replay_at(folder, header, netlist, top, temperature, tank):
     levels = [level for level, _ in held[:4]]
     comparator = [value[0] for value in
                   echoed(ngspice.run(comparator_deck(at, netlist, levels), folder, f"cmp_{name}"), "offset", 4, 1)]
+    if max(abs(value) for value in comparator) > 0.0299:
+        raise ngspice.SimulationError(f"comparator offset at the edge of the search: {comparator}")
 
     bands = []
     for band in model.BANDS:
@@ -268,7 +314,7 @@ def replay_at(folder, header, netlist, top, temperature, tank):
         print(f"# {temperature} C band {band}: code {code}, best {bands[-1]['best']}, loss {bands[-1]['loss']:.3f} dB, "
               f"held {levels[band]:.4g} V, detector {detector[band] * 1e3:+.3f} mV, comparator {comparator[band] * 1e3:+.3f} mV")
     print(f"# {temperature} C detector transfer {transfer:.3f}")
-    return node, bands
+    return node, bands, swings, transfer
 
 
 def transistor_calibration(folder, header, netlist, top, dvdd, band=1):
@@ -281,6 +327,32 @@ def transistor_calibration(folder, header, netlist, top, dvdd, band=1):
     ngspice.run(cal.sweep(band, header, netlist, top, dvdd), folder, "cal_sp")
     gains, s22 = cal.code_sweep(folder)
     return code, gains, s22
+
+
+def noise(folder, header, netlist, top, corner, tank_node, temperature):
+    """Noise estimates: the comparator's, and the output's with the array switches' thermal noise added by hand.
+
+    The kit gives a fully-on thick switch negative thermal noise, so .noise is taken at band 0, code 0, where no
+    thick switch is on. At the band's replayed code the node's noise is scaled by the node impedance, and each on
+    array switch adds 4kT Re(Yarray(code) - Yarray(0)) per side.
+    """
+    level = corner[1]["level"]
+    total = echoed(ngspice.run(comparator_noise_deck(header, netlist, level), folder, "noise_cmp"), "noise", 1, 1)[0][0]
+    density = echoed(ngspice.run(output_noise_deck(header, netlist, top, 0, 0), folder, "noise_out"), "noise", 1, 1)[0][0]
+
+    frequency = decks.centre(0)
+    code = corner[0]["code"]
+    loaded = [1 / (model.output_admittance(tank_node.at(0, each, frequency)) + 1 / model.RS) for each in (0, code)]
+    added = 4 * BOLTZMANN * (temperature + 273.15) * np.real(model.output_admittance(tank_node.at(0, code, frequency))
+                                                             - model.output_admittance(tank_node.at(0, 0, frequency)))
+    corrected = np.sqrt(density ** 2 * abs(loaded[1] / loaded[0]) ** 2 + 2 * max(added, 0.0) * abs(loaded[1]) ** 2)
+    raw = echoed(ngspice.run(output_noise_deck(header, netlist, top, 0, code), folder, "noise_code"), "noise", 1, 1)[0][0]
+    print(f"# noise estimates: comparator input-referred from 1 MHz to 1 GHz (the noise bandwidth of an assumed 0.5 ns "
+          f"integration), balanced with its clock high; output differential at 1.8 GHz, band 0, code 0 from .noise, "
+          f"and at code {code} with the switches added by hand (.noise itself gives {raw * 1e9:.3g} nV/rtHz there)")
+    print(f"comparator_noise_uv = {total * 1e6:.4g}")
+    print(f"output_noise_nv = {density * 1e9:.4g}")
+    print(f"output_noise_code_nv = {corrected * 1e9:.4g}")
 
 
 def main():
@@ -312,13 +384,25 @@ def main():
     print(f"model_code = {corner[1]['code']}")
 
     if not sampled:
+        # the detector reads the peak of the whole waveform, so near a flat peak its held level is measured
+        _, _, swings, transfer = runs[corner_temperature]
+        best = corner[1]["best"]
+        codes = [code for code in (best - 1, best, best + 1) if 0 <= code <= 15]
+        measured = held_levels(folder, header, netlist, top, 1, codes)
+        residual = model.held_residual(swings[1], transfer, measured)
+        model_code = model.replay(swings[1], transfer, corner[1]["detector"], corner[1]["comparator"], residual)
+        for each in codes:
+            print(f"# band 1 code {each}: held {measured[each]:.6f} V, residual {residual[each] * 1e3:+.3f} mV")
+        print(f"model_code_held = {model_code}")
+
+        noise(folder, header, netlist, top, corner, runs[corner_temperature][0], corner_temperature)
         code, gains, s22 = transistor_calibration(folder, header, netlist, top, dvdd)
         model_s22 = corner[1]["s22"]
         for each in model.CODES:
             print(f"# band 1 code {each}: s22 model {model_s22[each]:.2f} dB, transistors {s22[each]:.2f} dB, "
                   f"gain model {corner[1]['gains'][each]:.3f} dB, transistors {gains[each]:.3f} dB")
         print(f"transistor_code = {code}")
-        print(f"s22_error_db = {abs(model_s22[corner[1]['code']] - s22[code]):.4g}")
+        print(f"s22_error_db = {abs(model_s22[model_code] - s22[code]):.4g}")
     return 0
 
 

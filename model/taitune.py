@@ -128,25 +128,45 @@ def bisection(a_larger):
     return low if a_larger(low, high) else high
 
 
-def replay(swings, transfer, detector_offset, comparator_offset):
+def replay(swings, transfer, detector_offset, comparator_offset, residual=None):
     """The code the loop chooses from a swing curve.
 
-    Hold A less hold B is transfer times the swing difference plus the detector's offset (A less B at equal
-    tone), and the comparator reports A larger when that exceeds its own offset.
+    Hold A less hold B is transfer times the swing difference, plus the residual of the held level beyond that
+    (the detector reads the peak of the whole waveform, harmonics included), plus the detector's offset (A less B
+    at equal tone). The comparator reports A larger when that exceeds its own offset.
     """
     swings = np.asarray(swings, dtype=float)
-    if swings.shape != (16,) or not np.all(np.isfinite(swings)):
-        raise ValueError("a swing curve has one finite value for each of the 16 codes")
+    residual = np.zeros(16) if residual is None else np.asarray(residual, dtype=float)
+    for curve in (swings, residual):
+        if curve.shape != (16,) or not np.all(np.isfinite(curve)):
+            raise ValueError("a swing or residual curve has one finite value for each of the 16 codes")
     if not (math.isfinite(transfer) and transfer > 0):
         raise ValueError(f"detector transfer {transfer} is not positive")
     for value in (detector_offset, comparator_offset):
         if not math.isfinite(value):
             raise ValueError("offset is not finite")
+    held = transfer * swings + residual
 
     def a_larger(a, b):
-        return transfer * (swings[a] - swings[b]) + detector_offset > comparator_offset
+        return held[a] - held[b] + detector_offset > comparator_offset
 
     return bisection(a_larger)
+
+
+def held_residual(swings, transfer, measured):
+    """Held level beyond transfer times the swing, from held levels measured at a few codes.
+
+    Codes between or beyond the measured ones take the residual of the nearest measured code.
+    """
+    if not measured:
+        raise ValueError("no measured held level")
+    swings = np.asarray(swings, dtype=float)
+    codes = sorted(measured)
+    known = np.array([measured[code] - transfer * swings[code] for code in codes])
+    if not np.all(np.isfinite(known)):
+        raise ValueError("a measured held level is not finite")
+    nearest = [codes[int(np.argmin([abs(code - each) for each in codes]))] for code in CODES]
+    return np.array([known[codes.index(code)] for code in nearest])
 
 
 def gain_loss(gains, chosen):

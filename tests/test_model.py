@@ -183,3 +183,24 @@ def test_tank_read(tmp_path):
     path.write_text(".subckt ta_tank outp outn avdd\nlp outp np 0.665n\n.ends\n")
     with pytest.raises(ValueError):
         model.Tank.read(path)
+
+
+def test_residual_moves_a_flat_peak():
+    curve = peaked(7.5)
+    # equal swings at 7 and 8; a held level 0.3 mV higher at 7 than the swing gives makes the loop pick 7
+    measured = {7: 0.7 * curve[7] + 3e-4, 8: 0.7 * curve[8]}
+    residual = model.held_residual(curve, 0.7, measured)
+    assert residual[7] == pytest.approx(3e-4)
+    assert residual[8] == pytest.approx(0)
+    assert residual[0] == pytest.approx(3e-4) and residual[15] == pytest.approx(0)
+    assert model.replay(curve, 0.7, 0.0, 0.0, residual) == 7
+    assert model.replay(curve, 0.7, 0.0, 0.0, -residual) == 8
+
+
+def test_residual_refuses_bad_input():
+    with pytest.raises(ValueError):
+        model.held_residual(peaked(5), 0.7, {})
+    with pytest.raises(ValueError):
+        model.held_residual(peaked(5), 0.7, {5: math.nan})
+    with pytest.raises(ValueError):
+        model.replay(peaked(5), 0.7, 0.0, 0.0, np.zeros(15))
