@@ -188,29 +188,6 @@ def echoed(log, tag, count, columns):
     return [values[index] for index in range(count)]
 
 
-def comparator_noise_deck(header, netlist, level):
-    """Input-referred noise of the comparator, balanced and clocked, by .noise with the default Sparse solver."""
-    return f"""* taitune comparator noise
-.include "{header}"
-.include "{netlist}"
-vdvdd dvdd 0 {{dvdd}}
-vip inp 0 {level:.5g} ac 1
-vin inn 0 {level:.5g}
-vclk clk_src 0 {{dvdd}}
-xbclk clk_src 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
-xcmp inp inn clk outp outn dvdd 0 ta_cmp
-xlp outp 0 0 dvdd dvdd outp_load sky130_fd_sc_hd__buf_1
-xln outn 0 0 dvdd dvdd outn_load sky130_fd_sc_hd__buf_1
-.control
-noise v(xcmp.dp, xcmp.dn) vip dec 10 1e6 1e9
-setplot noise2
-let total = inoise_total
-echo "noise 0 $&total"
-.endc
-.end
-"""
-
-
 def output_noise_deck(header, netlist, top, band, code):
     """Differential output noise of the core with its input on 50 ohm and its output on the 50 ohm load."""
     frequency = decks.centre(band)
@@ -330,14 +307,12 @@ def transistor_calibration(folder, header, netlist, top, dvdd, band=1):
 
 
 def noise(folder, header, netlist, top, corner, tank_node, temperature):
-    """Noise estimates: the comparator's, and the output's with the array switches' thermal noise added by hand.
+    """Output noise estimate, with the array switches' thermal noise added by hand.
 
     The kit gives a fully-on thick switch negative thermal noise, so .noise is taken at band 0, code 0, where no
     thick switch is on. At the band's replayed code the node's noise is scaled by the node impedance, and each on
     array switch adds 4kT Re(Yarray(code) - Yarray(0)) per side.
     """
-    level = corner[1]["level"]
-    total = echoed(ngspice.run(comparator_noise_deck(header, netlist, level), folder, "noise_cmp"), "noise", 1, 1)[0][0]
     density = echoed(ngspice.run(output_noise_deck(header, netlist, top, 0, 0), folder, "noise_out"), "noise", 1, 1)[0][0]
 
     frequency = decks.centre(0)
@@ -347,10 +322,8 @@ def noise(folder, header, netlist, top, corner, tank_node, temperature):
                                                              - model.output_admittance(tank_node.at(0, 0, frequency)))
     corrected = np.sqrt(density ** 2 * abs(loaded[1] / loaded[0]) ** 2 + 2 * max(added, 0.0) * abs(loaded[1]) ** 2)
     raw = echoed(ngspice.run(output_noise_deck(header, netlist, top, 0, code), folder, "noise_code"), "noise", 1, 1)[0][0]
-    print(f"# noise estimates: comparator input-referred from 1 MHz to 1 GHz (the noise bandwidth of an assumed 0.5 ns "
-          f"integration), balanced with its clock high; output differential at 1.8 GHz, band 0, code 0 from .noise, "
-          f"and at code {code} with the switches added by hand (.noise itself gives {raw * 1e9:.3g} nV/rtHz there)")
-    print(f"comparator_noise_uv = {total * 1e6:.4g}")
+    print(f"# output noise estimate, differential at 1.8 GHz: band 0, code 0 from .noise, and at code {code} with the "
+          f"switches added by hand (.noise itself gives {raw * 1e9:.3g} nV/rtHz there)")
     print(f"output_noise_nv = {density * 1e9:.4g}")
     print(f"output_noise_code_nv = {corrected * 1e9:.4g}")
 
