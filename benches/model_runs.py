@@ -68,7 +68,10 @@ def node_runs(folder, name):
 
 
 def detector_deck(header, netlist, levels):
-    """Held A less held B with the loop's timing: equal tones at each band's swing, then B one step higher."""
+    """Held A less held B with the loop's timing: equal tones at each band's swing, then B one step higher.
+
+    A 25 ps step reads the same offsets as a 12.5 ps step to within a few microvolts, in half the time.
+    """
     states = [(band, level, 0.0) for band, level in enumerate(levels)] + [(1, levels[1], TRANSFER_STEP)]
     runs = []
     for index, (band, level, step) in enumerate(states):
@@ -76,7 +79,7 @@ def detector_deck(header, netlist, levels):
 alterparam amp = {level:.5g}
 alterparam step = {step:.5g}
 reset
-tran 2p 125n 0 12.5p
+tran 2p 125n 0 25p
 meas tran a_at_clock find v(outa) at=109.9n
 meas tran b_at_clock find v(outb) at=109.9n
 let difference = (a_at_clock - b_at_clock) * 1e6
