@@ -1,4 +1,4 @@
-"""Draw the datasheet's plots from the runs of `make datasheet`: plots.py OUTPUT_FOLDER."""
+"""Draw the datasheet's plots from the runs of `make datasheet` and the sign-off: plots.py OUTPUT_FOLDER."""
 
 import sys
 from pathlib import Path
@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from taitune import measure  # noqa: E402
 
 RUNS = ROOT / "build/signoff/datasheet/spec"
+SIGNOFF = ROOT / "build/signoff/taitune/spec"
 BANDS = (0, 1, 2, 3)
 SIZE = (6.4, 3.6)
 
@@ -120,6 +121,36 @@ def stability(output):
     figure.savefig(output / "stability.png", dpi=90)
 
 
+def agreement(output, corner="tt"):
+    log = SIGNOFF / "model" / corner / "command.log"
+    if not log.is_file():
+        raise SystemExit(f"{log} is missing: run the sign-off (make signoff) first")
+    codes, model, transistors, chosen = [], [], [], {}
+    for line in log.read_text().splitlines():
+        if line.startswith("# band 1 code ") and "s22 model" in line:
+            words = line.replace(",", "").replace(":", "").split()
+            codes.append(int(words[4]))
+            model.append(float(words[7]))
+            transistors.append(float(words[10]))
+        for name in ("model_code_held", "transistor_code"):
+            if line.startswith(f"{name} = "):
+                chosen[name] = int(line.split("=")[1])
+    if len(codes) != 16 or len(chosen) != 2:
+        raise SystemExit(f"{log} does not hold the band 1 codes and both chosen codes")
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(codes, transistors, marker=".", label="transistors (extracted core)")
+    axes.plot(codes, model, linestyle="--", label="model")
+    axes.plot(chosen["transistor_code"], transistors[chosen["transistor_code"]], marker="o", fillstyle="none",
+              color="black", label=f"transistor loop: code {chosen['transistor_code']}")
+    axes.plot(chosen["model_code_held"], model[chosen["model_code_held"]], marker="x", color="black",
+              label=f"model replay: code {chosen['model_code_held']}")
+    axes.set(xlabel="code", ylabel="Sdd22 at 2.0 GHz (dB)")
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(output / "agreement.png", dpi=90)
+
+
 def main():
     output = Path(sys.argv[1])
     s_parameters(output)
@@ -127,6 +158,7 @@ def main():
     calibration(output)
     compression(output)
     stability(output)
+    agreement(output)
     return 0
 
 

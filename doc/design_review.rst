@@ -39,13 +39,16 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
        9, the best code, and one code 8 (loss 0.099 dB, S22 -15.3 dB). The comparator's sigma is 1.60 mV at
        ss_cold and 1.64 mV at the lowest held level (300 samples each), the detector's A less B 0.063 mV (30
        samples at tt); see Crossing runs. It stays open (budget_tone_swing) until the model runs the
-       lowest tone over 30 samples. Later: ``model`` loss_db over 30 samples at the lowest tone.
+       lowest tone over 30 samples. ``model`` over 30 samples at tt replays all four bands at -40, 27 and
+       105 C with each sample's own offsets: 3 sigma loss 0.097 dB (CI, MODELRUN).
    * - DR3
      - A model with one lumped parasitic capacitance misses the 2 dB agreement row near an S22 null.
      - Blocks a binding row
      - The model takes every admittance at the output node from block AC runs at the same corner and frequency.
        Detuning the match to ease the comparison was rejected.
-     - Later: ``model`` at every corner, printing the S22 error at every code.
+     - Now: ``model`` at every corner takes the node's admittances from AC runs of the extracted core and
+       prints the S22 error against the transistors' own band 1 calibration: under 0.001 dB at all four
+       corners, and within 0.01 dB of the transistors' S22 at every code at tt (CI, MODELRUN).
    * - DR4
      - Thin feedback-bank switches at the gate's 0.95 V do not turn on at ss_cold, so band 3 falls back to R0.
      - Costs margin, changes the band function at ss_cold
@@ -138,7 +141,12 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
        1.6 to 1.75 mV sigma, so the smaller one does not clear it. On the extracted core with Gear the loop
        chose one code below the best in 5 of 16 runs and never above (loss at most 0.063 dB, S22 -15.4 dB at
        worst, ss_cold band 2; 25750a9), and in 1 of 5 mismatch samples at ss_hot band 0 (0.099 dB); the cause
-       of that lean is not found. Later: the model carries it.
+       of that lean: the detector holds the peak of the whole waveform, harmonics included, so near the peak
+       the held level and the gain at the fundamental can rank adjacent codes differently (at tt band 1
+       codes 6 and 7 differ by 0.013 dB of gain and hold 1.1 mV apart the other way). ``model`` carries it
+       by simulating the held level at the best code and its neighbours in band 1, and then chooses as the
+       transistors do at every corner. The bands and temperatures of loss_db use the small-signal swing
+       without that residual, where the lean costs under 0.01 dB.
    * - DR14
      - The extracted netlist is flat, so the model's separate AC runs of ta_amp and ta_capbank have no cells;
        near the S22 null 0.15 pF moves S22 by up to 16 dB.
@@ -146,15 +154,18 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
      - The model takes the output admittance from the extracted ta_core; amp_rfb, capbank_ac and
        capbank_settle run on ta_core.
      - Now: the three block benches run on the extracted core (``make amp-rfb``, ``make capbank-ac``,
-       ``make capbank-settle``, ``make crossings``). Later: ``model`` printing Y, gm, Rp and C at every
-       corner.
+       ``make capbank-settle``, ``make crossings``). ``model`` takes Y(band, code) from 19 AC runs a
+       temperature of the extracted core and prints gm, Rf, Rp and C at every
+       corner (CI, MODELRUN).
    * - DR15
      - The model's replay needs each sample's comparator and detector offsets at three temperatures and the
        band's held level, which other benches' runs cannot share.
      - Blocks the mismatch loss row
      - Each model run simulates its own comparator bisection and detector hold with its own seed.
      - Now: ``detos`` holds A and B at equal tone with the loop's timing (sigma 0.063 mV over 30 samples at
-       tt, ``make crossings``, 25750a9). Later: ``model`` over 30 samples, printing each sample's offsets.
+       tt, ``make crossings``, 25750a9). ``model`` simulates each sample's own comparator bisection and
+       detector hold at each replay temperature and band's held level, and prints both offsets: sigma 1.8 mV
+       and 0.064 mV over 30 samples at tt (CI, MODELRUN).
    * - DR16
      - Magic extracts each of the core's 2,979 fingers as a device, which could push each cal run past its
        time limit.
@@ -182,13 +193,18 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
        catches it (5.68 mV against 3 mV over 30 samples at tt, a patched copy of 7a4dad9). The layout fault
        leaves one cascode finger's drain open, caught by LVS (CI, d31e47b). tests/faults/probe_step_wrap.patch
        drops the probe step's clamp at the bottom of the array, so probe k - d wraps to code 15; the ``logic``
-       bench counts 1529 failures under it (0 clean). Later: the fault that moves the model's loss.
+       bench counts 1529 failures under it (0 clean). tests/faults/hold_b_decade.patch draws ta_det's hold
+       B a decade short in area: A then holds 72 mV above B at equal tone, the loop runs to code 0, and the
+       model's loss is 4.97 dB (caught by calibration_gain_loss_mismatch, CI, MODELRUN).
    * - DR19
      - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so .noise reads low wherever a thick
        switch is on.
      - Costs a datasheet figure
      - Take the noise where no thick switch is on, or add each on switch's 4kT/Ron in the model.
-     - Later: ``model`` noise estimate at band 0, code 0 beside the corrected one.
+     - Now: ``model`` prints the output noise at 1.8 GHz, band 0: 1.59 nV/rtHz differential at code 0 from
+       .noise, and 2.81 nV/rtHz at the chosen code 12 with each on switch's 4kT Re(dY) added by hand
+       (2.79 nV/rtHz raw), both estimates at tt. Not built: the comparator's noise, because a .noise run with
+       the clock high leaves its input pair in triode (pending).
    * - DR20
      - The replica bias loop in ta_bias is a feedback loop whose stability no bench showed.
      - Costs margin
@@ -254,8 +270,9 @@ Findings of the project's own runs
      - With Gear on the extracted core the loop stops one code below the code of highest small-signal gain in
        5 of 16 runs, never above, and in 1 of 5 mismatch samples at ss_hot band 0.
      - Costs margin, puts the agreement row at risk
-     - Cause not found. The loss stays at 0.099 dB or less and S22 at -15.3 dB or better.
-     - Now: ``cal`` in CI and ``make crossings``. Later: the model carries it (DR13).
+     - The detector holds the whole waveform's peak, harmonics included (DR13). The loss stays at 0.099 dB
+       or less and S22 at -15.3 dB or better.
+     - Now: ``cal`` in CI and ``make crossings``; ``model`` carries it in band 1 (DR13).
    * - F3
      - At ff with high passives, 3.6 V and 105 C the common-source drain reaches 1.485 V against the thin
        device's 1.5 V, above the 1.415 V of ff_cold, the worst corner of the specification.

@@ -33,6 +33,7 @@ ibias --> ta_bias +-- vbdet, vndet --> ta_det (follower, holds A and B)
 | ta_cmp | xschem/ta_cmp.sch | StrongARM comparator with an SR latch |
 | ta_tank | spice/ta_tank.spice | lumped model of the output inductor (0.665 nH per side, Q = 8), outside the drawn core |
 | ta_cal | rtl/ta_cal.sv | window-bisection calibration logic, joined to the transistors through d_cosim on Icarus |
+| model | model/taitune.py, benches/model_runs.py | the output node's admittance from AC runs of the extracted core, and the calibration replayed over temperature, bands and mismatch |
 | top level | spice/taitune.spice | taitune_core (the analog blocks) and taitune (with the logic, its bridges and standard-cell drivers) |
 
 The layout of ta_core is 0.17 mm2: the input network and feedback bank at the bottom, the power stage above it
@@ -54,7 +55,10 @@ doc/datasheet.md. The pending list says what is not yet met.
 | compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.21 dB | ss_hot | extracted, CI of 1757b70 |
 | calibration_time | at most 1000 ns | 625.5 ns | ss_hot band 0 | extracted, CI of 1757b70 |
 | calibration_gain_loss | at most 0.3 dB | 0.063 dB | ss_cold band 2 | extracted, CI of 1757b70 |
-MODELROWS| stability | mu above 1 | 1.0020 | ss_cold | extracted, CI of 1757b70 |
+| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.097 dB | tt, 30 samples | model, CI of MODELRUN |
+| model_agreement | within 2 dB | 0.0003 dB | ff_cold | model against extracted, CI of MODELRUN |
+| s22_temperature_drift | at most -6 dB, stretch | -13.74 dB | ss_hot | model, CI of MODELRUN |
+| stability | mu above 1 | 1.0020 | ss_cold | extracted, CI of 1757b70 |
 | supply_current | at most 100 mA | 53.7 mA | tt | extracted, CI of 1757b70 |
 | function | at least 6 dB after calibration | 7.08 dB | ss_hot band 0 | extracted, CI of 1757b70 |
 | startup | at most 1000 ns | 202.3 ns | ss_hot | extracted, CI of 1757b70 |
@@ -94,9 +98,10 @@ build/layout/ta_core.spice. The layout picture above comes from `make doc/ta_cor
 sky130hd to a routed GDS in build/flow, with a 20 ns clock, the slow and fast corners and a 5 % derate. The
 sign-off's `flow` bench runs it and prints its routing and antenna violations and its worst setup and hold slack.
 
-Runs outside CI are make targets: `make datasheet` (the curves of the datasheet, from
-characterise/datasheet.toml), `make plots` (the datasheet's plots in doc/), `make touchstone` (the core's
-S-parameters at each band's calibrated code, in build/touchstone), MODELSWEEP`make crossings` (each block's shortest bench at the crossings of the
+Runs outside CI are make targets: `make datasheet` (the curves of the datasheet, from characterise/datasheet.toml),
+`make plots` (the datasheet's plots in doc/), `make touchstone` (the core's S-parameters at each band's calibrated
+code, in build/touchstone), `make model-sweep` (the model over 300 samples at every corner, from
+characterise/model.toml; not yet run), `make crossings` (each block's shortest bench at the crossings of the
 specification's ranges, the long mismatch runs and the bias sweep, from characterise/crossings.toml, recorded in
 doc/crossings.md from the tables of `python3 characterise/table.py`), `make amp-rfb`, `make capbank-ac` (extracted
 and schematic), `make capbank-settle` and `make bias-loop`.
@@ -110,6 +115,7 @@ and schematic), `make capbank-settle` and `make bias-loop`.
 | spice | the drawn core's netlist, the tank model and the top level |
 | rtl | the calibration logic and its d_cosim wrapper |
 | flow | the OpenROAD flow settings and constraints of the calibration logic |
+| model | the Python model of the output node and the replayed calibration |
 | benches | ngspice testbenches and the command benches of the sign-off |
 | taitune | measurement code that the benches use |
 | tests | unit tests, the Icarus benches of the logic, test inputs (cases) and planted faults |

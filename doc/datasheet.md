@@ -56,7 +56,26 @@ restart. With no tone at the input the loop still finishes in 32 clocks, at code
 
 | figure | limit | worst value | where | source | run |
 |---|---|---|---|---|---|
-RESULTS
+| s22_calibrated | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted | CI of 1757b70 |
+| gain | at least 6 dB | 7.19 dB | ss_hot band 0 | extracted | CI of 1757b70 |
+| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.21 dB | ss_hot | extracted | CI of 1757b70 |
+| calibration_time | at most 1000 ns | 625.5 ns | ss_hot band 0 | extracted | CI of 1757b70 |
+| calibration_gain_loss | at most 0.3 dB | 0.063 dB | ss_cold band 2 | extracted | CI of 1757b70 |
+| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.097 dB | tt, 30 samples | model | CI of MODELRUN |
+| model_agreement | within 2 dB | 0.0003 dB | ff_cold | model against extracted | CI of MODELRUN |
+| s22_temperature_drift | at most -6 dB, stretch | -13.74 dB | ss_hot | model | CI of MODELRUN |
+| stability | mu above 1 | 1.0020 | ss_cold | extracted | CI of 1757b70 |
+| supply_current | at most 100 mA | 53.7 mA | tt | extracted | CI of 1757b70 |
+| function | at least 6 dB after calibration | 7.08 dB | ss_hot band 0 | extracted | CI of 1757b70 |
+| startup | at most 1000 ns | 202.3 ns | ss_hot | extracted | CI of 1757b70 |
+| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp) | CI of 1757b70 |
+| s22_calibrated_stretch | at most -10 dB, stretch | -13.74 dB | ss_hot band 3 | extracted | CI of 1757b70 |
+| logic_bench | no failures | 0 |  | RTL | `signoff sim logic` on b7d4b9a |
+| logic_reset | no unknown outputs | 0 |  | RTL | `signoff sim logic` on b7d4b9a |
+| flow_violations | none | 0 |  | routed logic | `signoff sim flow` on 391e23f |
+| flow_setup_slack | at least 0 ns | 0.937 ns | slow | routed logic | `signoff sim flow` on 391e23f |
+| flow_hold_slack | at least 0 ns | 0.197 ns | fast | routed logic | `signoff sim flow` on 391e23f |
+| core_s22 | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted | ta_core configuration, CI of 1757b70 |
 
 ## Typical curves
 
@@ -72,7 +91,7 @@ Curves at tt, from `make datasheet` on commit b81c887 unless named otherwise; `m
 
 ![Least stability factor over bands and codes against frequency at each corner (make datasheet)](stability.png)
 
-MODELPLOT
+![S22 at 2.0 GHz against code in band 1, model and transistors, and the code each loop chose (sign-off run at tt)](agreement.png)
 
 ![Layout of ta_core](ta_core_layout.png)
 
@@ -99,7 +118,7 @@ the whole avdd power (amplifier, bias and control circuits), 52.0 mA at 3.3 V.
 |---|---|---|
 | comparator offset, sigma | 1.75 mV (tt, 30 samples), 1.60 mV (ss_cold, 300 samples) | schematic, CI of 1757b70 and `make crossings` on 25750a9 |
 | detector offset, held A less held B, sigma | 0.063 mV (tt, 30 samples) | schematic, `make crossings` on 25750a9 |
-NOISEROW
+| output noise, differential at 1.8 GHz, band 0 | 2.81 nV/rtHz at code 12 with each on switch's thermal noise added by hand, 1.59 nV/rtHz at code 0; an estimate from .noise | extracted, model bench at tt, CI of MODELRUN |
 | area of the drawn core | 0.168 mm2 (167,570 um2) | layout, CI of 1757b70 |
 
 `make touchstone` writes the core's S-parameters with its tank at each band's calibrated code (1.0 to 3.5 GHz,
@@ -107,4 +126,12 @@ four ports of 50 ohm: inputs 1 and 2, outputs 3 and 4) to build/touchstone after
 
 ## Open items
 
-OPENITEMS
+Every row of the specification is met. These are still open, from the pending list:
+
+- The model prints no comparator noise. A .noise run with the comparator's clock high leaves its input pair in
+  triode, so that figure was dropped, and no replacement is built.
+- `make model-sweep`, the model over 300 samples at every corner, has not run (about 36 CPU-hours). The
+  sign-off runs 30 samples at tt and the nominal runs at the four corners.
+- Three design budgets of the review are missed while the rows they serve are met: the array's loss at code 15 at
+  ss_hot (444 ohm against 500 ohm), the gain at ss_hot (7.2 dB against a 9 dB target) and the swing during
+  calibration at ss_hot (0.22 to 0.29 V against a 0.3 V floor).

@@ -160,3 +160,27 @@ The first planted circuit fault drew the pmos reference's mirror in ta_bias ten 
 already drew 190 mA, but the supply current transient did not finish in 30 minutes in sign-off, so the fault
 gave an error and not a miss. It is replaced by the comparator's input pair drawn a decade narrow, which the
 comparator offset row catches in seconds (sigma 5.68 mV against 3 mV over 30 samples at tt, 1.75 mV in the local sign-off run of d31e47b).
+
+## Logic outputs unknown while cal_en was low
+
+cal_en passed two synchroniser flops before it reset the search, so with cal_en low from power-up every output
+of the logic stayed unknown until the third clock edge, and with the clock stopped it never reset. The reset
+test of the `logic` bench counts 18 unknown outputs on that logic (commit 1757b70). cal_en low now clears the
+synchroniser, the search and the late switch windows asynchronously, the release still passes the two flops,
+and the code shows the band's start code from the band pins until the first probe. The same test counts 0.
+
+## Model chose one code above the transistors
+
+The first model replayed the loop on the small-signal swing at each code and chose code 7 in band 1 at tt,
+where the transistor loop chose code 6, an S22 error of 6.0 dB against the 2 dB row. The swing ratio between a
+0.02 V and a 0.25 V tone is flat across codes (0.991), so compression is not the cause, and the detector's A to
+B offset is near zero without mismatch. The detector holds the peak of the whole waveform, harmonics included:
+codes 6 and 7 differ by 0.013 dB of gain at the fundamental, but code 6 holds 1.1 mV above code 7. The model
+now simulates the held level at the best code and its neighbours in band 1 and replays with that residual, and
+it chooses the transistors' code at all four corners (S22 error under 0.001 dB).
+
+## Comparator noise from .noise in triode
+
+A .noise run of the comparator with its clock high found the input pair's drains at 3 mV, in triode, and gave
+5.3 mV of input noise, which is no measure of the decision noise. The figure was dropped, and the comparator's
+noise stays open on the pending list.
