@@ -40,7 +40,7 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
        ss_cold and 1.64 mV at the lowest held level (300 samples each), the detector's A less B 0.063 mV (30
        samples at tt); see Crossing runs. It stays open (budget_tone_swing) until the model runs the
        lowest tone over 30 samples. ``model`` over 30 samples at tt replays all four bands at -40, 27 and
-       105 C with each sample's own offsets: 3 sigma loss 0.097 dB (CI, MODELRUN).
+       105 C with each sample's own offsets: 3 sigma loss 0.097 dB (CI, 4a5f735).
    * - DR3
      - A model with one lumped parasitic capacitance misses the 2 dB agreement row near an S22 null.
      - Blocks a binding row
@@ -48,7 +48,7 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
        Detuning the match to ease the comparison was rejected.
      - Now: ``model`` at every corner takes the node's admittances from AC runs of the extracted core and
        prints the S22 error against the transistors' own band 1 calibration: under 0.001 dB at all four
-       corners, and within 0.01 dB of the transistors' S22 at every code at tt (CI, MODELRUN).
+       corners, and within 0.01 dB of the transistors' S22 at every code at tt (CI, 4a5f735).
    * - DR4
      - Thin feedback-bank switches at the gate's 0.95 V do not turn on at ss_cold, so band 3 falls back to R0.
      - Costs margin, changes the band function at ss_cold
@@ -110,7 +110,9 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
      - Now: ``cal`` at tt band 3 took 8 min 15 s alone on the schematic, and 5 min 9 s alone on the extracted
        core (d31e47b; the extraction joins parallel fingers into devices of at most 140 um). With Gear
        integration the sixteen cases take 316 to 382 s each with seven other runs beside them (25750a9), and
-       ``cal`` has 12 minutes. CI took 1322 s for commit 4611a30.
+       ``cal`` has 12 minutes. CI took 1322 s for commit 4611a30, and 3860 s on a
+       clean clone of 4a5f735, over the 30 minute aim: the sign-off's rows took 1769 s and its three faults
+       1818 s, most of it the model fault's 30 samples of 1.8 minutes, which signoff ran two at a time.
    * - DR11
      - The schematic rows can all pass while the extracted core, which the binding rows name, misses S22, gain
        or stability (40 fF of output-to-gate coupling).
@@ -156,7 +158,7 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
      - Now: the three block benches run on the extracted core (``make amp-rfb``, ``make capbank-ac``,
        ``make capbank-settle``, ``make crossings``). ``model`` takes Y(band, code) from 19 AC runs a
        temperature of the extracted core and prints gm, Rf, Rp and C at every
-       corner (CI, MODELRUN).
+       corner (CI, 4a5f735).
    * - DR15
      - The model's replay needs each sample's comparator and detector offsets at three temperatures and the
        band's held level, which other benches' runs cannot share.
@@ -165,7 +167,7 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
      - Now: ``detos`` holds A and B at equal tone with the loop's timing (sigma 0.063 mV over 30 samples at
        tt, ``make crossings``, 25750a9). ``model`` simulates each sample's own comparator bisection and
        detector hold at each replay temperature and band's held level, and prints both offsets: sigma 1.8 mV
-       and 0.064 mV over 30 samples at tt (CI, MODELRUN).
+       and 0.064 mV over 30 samples at tt (CI, 4a5f735).
    * - DR16
      - Magic extracts each of the core's 2,979 fingers as a device, which could push each cal run past its
        time limit.
@@ -195,7 +197,7 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
        drops the probe step's clamp at the bottom of the array, so probe k - d wraps to code 15; the ``logic``
        bench counts 1529 failures under it (0 clean). tests/faults/hold_b_decade.patch draws ta_det's hold
        B a decade short in area: A then holds 72 mV above B at equal tone, the loop runs to code 0, and the
-       model's loss is 4.97 dB (caught by calibration_gain_loss_mismatch, CI, MODELRUN).
+       model's loss is 4.97 dB (caught by calibration_gain_loss_mismatch, CI, 4a5f735).
    * - DR19
      - The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, so .noise reads low wherever a thick
        switch is on.

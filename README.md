@@ -43,33 +43,32 @@ and the capacitor array above that, each mirror-symmetric about the differential
 
 ## Results
 
-The rows of the specification with their worst figure over the four corners. The transistor rows come from CI of
-commit 1757b70; `make datasheet` on commit b81c887, after the logic's reset change, gave the same calibrated codes,
-times, S22 and gain at tt. The full datasheet, with the curves and the run behind each figure, is
+The rows of the specification with their worst figure over the four corners, all from `.ci/run` on a clean clone
+of commit 4a5f735 (64 minutes on 8 cores, against an aim of 30; see the pending list). The full datasheet, with the curves and the run behind each figure, is
 doc/datasheet.md. The pending list says what is not yet met.
 
 | row | limit | worst figure | where | source, run |
 |---|---|---|---|---|
-| s22_calibrated | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted, CI of 1757b70 |
-| gain | at least 6 dB | 7.19 dB | ss_hot band 0 | extracted, CI of 1757b70 |
-| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.21 dB | ss_hot | extracted, CI of 1757b70 |
-| calibration_time | at most 1000 ns | 625.5 ns | ss_hot band 0 | extracted, CI of 1757b70 |
-| calibration_gain_loss | at most 0.3 dB | 0.063 dB | ss_cold band 2 | extracted, CI of 1757b70 |
-| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.097 dB | tt, 30 samples | model, CI of MODELRUN |
-| model_agreement | within 2 dB | 0.0003 dB | ff_cold | model against extracted, CI of MODELRUN |
-| s22_temperature_drift | at most -6 dB, stretch | -13.74 dB | ss_hot | model, CI of MODELRUN |
-| stability | mu above 1 | 1.0020 | ss_cold | extracted, CI of 1757b70 |
-| supply_current | at most 100 mA | 53.7 mA | tt | extracted, CI of 1757b70 |
-| function | at least 6 dB after calibration | 7.08 dB | ss_hot band 0 | extracted, CI of 1757b70 |
-| startup | at most 1000 ns | 202.3 ns | ss_hot | extracted, CI of 1757b70 |
-| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp), CI of 1757b70 |
-| s22_calibrated_stretch | at most -10 dB, stretch | -13.74 dB | ss_hot band 3 | extracted, CI of 1757b70 |
-| logic_bench | no failures | 0 | | RTL, `signoff sim logic` on b7d4b9a |
-| logic_reset | no unknown outputs | 0 | | RTL, `signoff sim logic` on b7d4b9a |
-| flow_violations | none | 0 | | routed logic, `signoff sim flow` on 391e23f |
-| flow_setup_slack | at least 0 ns | 0.937 ns | slow | routed logic, `signoff sim flow` on 391e23f |
-| flow_hold_slack | at least 0 ns | 0.197 ns | fast | routed logic, `signoff sim flow` on 391e23f |
-| core_s22 | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted, ta_core configuration, CI of 1757b70 |
+| s22_calibrated | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted, CI of 4a5f735 |
+| gain | at least 6 dB | 7.19 dB | ss_hot band 0 | extracted, CI of 4a5f735 |
+| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.21 dB | ss_hot | extracted, CI of 4a5f735 |
+| calibration_time | at most 1000 ns | 625.5 ns | ss_hot band 0 | extracted, CI of 4a5f735 |
+| calibration_gain_loss | at most 0.3 dB | 0.063 dB | ss_cold band 2 | extracted, CI of 4a5f735 |
+| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.097 dB | tt, 30 samples | model, CI of 4a5f735 |
+| model_agreement | within 2 dB | 0.0003 dB | ff_cold | model against extracted, CI of 4a5f735 |
+| s22_temperature_drift | at most -6 dB, stretch | -13.74 dB | ss_hot | model, CI of 4a5f735 |
+| stability | mu above 1 | 1.0020 | ss_cold | extracted, CI of 4a5f735 |
+| supply_current | at most 100 mA | 53.7 mA | tt | extracted, CI of 4a5f735 |
+| function | at least 6 dB after calibration | 7.08 dB | ss_hot band 0 | extracted, CI of 4a5f735 |
+| startup | at most 1000 ns | 202.3 ns | ss_hot | extracted, CI of 4a5f735 |
+| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp), CI of 4a5f735 |
+| s22_calibrated_stretch | at most -10 dB, stretch | -13.74 dB | ss_hot band 3 | extracted, CI of 4a5f735 |
+| logic_bench | no failures | 0 | | RTL, CI of 4a5f735 |
+| logic_reset | no unknown outputs | 0 | | RTL, CI of 4a5f735 |
+| flow_violations | none | 0 | | routed logic, CI of 4a5f735 |
+| flow_setup_slack | at least 0 ns | 0.937 ns | slow | routed logic, CI of 4a5f735 |
+| flow_hold_slack | at least 0 ns | 0.197 ns | fast | routed logic, CI of 4a5f735 |
+| core_s22 | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted, ta_core configuration, CI of 4a5f735 |
 
 The runs outside CI, at the crossings of the specification's ranges and over mismatch, are recorded in
 doc/crossings.md.

@@ -56,26 +56,26 @@ restart. With no tone at the input the loop still finishes in 32 clocks, at code
 
 | figure | limit | worst value | where | source | run |
 |---|---|---|---|---|---|
-| s22_calibrated | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted | CI of 1757b70 |
-| gain | at least 6 dB | 7.19 dB | ss_hot band 0 | extracted | CI of 1757b70 |
-| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.21 dB | ss_hot | extracted | CI of 1757b70 |
-| calibration_time | at most 1000 ns | 625.5 ns | ss_hot band 0 | extracted | CI of 1757b70 |
-| calibration_gain_loss | at most 0.3 dB | 0.063 dB | ss_cold band 2 | extracted | CI of 1757b70 |
-| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.097 dB | tt, 30 samples | model | CI of MODELRUN |
-| model_agreement | within 2 dB | 0.0003 dB | ff_cold | model against extracted | CI of MODELRUN |
-| s22_temperature_drift | at most -6 dB, stretch | -13.74 dB | ss_hot | model | CI of MODELRUN |
-| stability | mu above 1 | 1.0020 | ss_cold | extracted | CI of 1757b70 |
-| supply_current | at most 100 mA | 53.7 mA | tt | extracted | CI of 1757b70 |
-| function | at least 6 dB after calibration | 7.08 dB | ss_hot band 0 | extracted | CI of 1757b70 |
-| startup | at most 1000 ns | 202.3 ns | ss_hot | extracted | CI of 1757b70 |
-| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp) | CI of 1757b70 |
-| s22_calibrated_stretch | at most -10 dB, stretch | -13.74 dB | ss_hot band 3 | extracted | CI of 1757b70 |
-| logic_bench | no failures | 0 |  | RTL | `signoff sim logic` on b7d4b9a |
-| logic_reset | no unknown outputs | 0 |  | RTL | `signoff sim logic` on b7d4b9a |
-| flow_violations | none | 0 |  | routed logic | `signoff sim flow` on 391e23f |
-| flow_setup_slack | at least 0 ns | 0.937 ns | slow | routed logic | `signoff sim flow` on 391e23f |
-| flow_hold_slack | at least 0 ns | 0.197 ns | fast | routed logic | `signoff sim flow` on 391e23f |
-| core_s22 | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted | ta_core configuration, CI of 1757b70 |
+| s22_calibrated | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted | CI of 4a5f735 |
+| gain | at least 6 dB | 7.19 dB | ss_hot band 0 | extracted | CI of 4a5f735 |
+| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.21 dB | ss_hot | extracted | CI of 4a5f735 |
+| calibration_time | at most 1000 ns | 625.5 ns | ss_hot band 0 | extracted | CI of 4a5f735 |
+| calibration_gain_loss | at most 0.3 dB | 0.063 dB | ss_cold band 2 | extracted | CI of 4a5f735 |
+| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.097 dB | tt, 30 samples | model | CI of 4a5f735 |
+| model_agreement | within 2 dB | 0.0003 dB | ff_cold | model against extracted | CI of 4a5f735 |
+| s22_temperature_drift | at most -6 dB, stretch | -13.74 dB | ss_hot | model | CI of 4a5f735 |
+| stability | mu above 1 | 1.0020 | ss_cold | extracted | CI of 4a5f735 |
+| supply_current | at most 100 mA | 53.7 mA | tt | extracted | CI of 4a5f735 |
+| function | at least 6 dB after calibration | 7.08 dB | ss_hot band 0 | extracted | CI of 4a5f735 |
+| startup | at most 1000 ns | 202.3 ns | ss_hot | extracted | CI of 4a5f735 |
+| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp) | CI of 4a5f735 |
+| s22_calibrated_stretch | at most -10 dB, stretch | -13.74 dB | ss_hot band 3 | extracted | CI of 4a5f735 |
+| logic_bench | no failures | 0 |  | RTL | CI of 4a5f735 |
+| logic_reset | no unknown outputs | 0 |  | RTL | CI of 4a5f735 |
+| flow_violations | none | 0 |  | routed logic | CI of 4a5f735 |
+| flow_setup_slack | at least 0 ns | 0.937 ns | slow | routed logic | CI of 4a5f735 |
+| flow_hold_slack | at least 0 ns | 0.197 ns | fast | routed logic | CI of 4a5f735 |
+| core_s22 | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted | ta_core configuration, CI of 4a5f735 |
 
 ## Typical curves
 
@@ -116,10 +116,10 @@ the whole avdd power (amplifier, bias and control circuits), 52.0 mA at 3.3 V.
 
 | figure | value | source |
 |---|---|---|
-| comparator offset, sigma | 1.75 mV (tt, 30 samples), 1.60 mV (ss_cold, 300 samples) | schematic, CI of 1757b70 and `make crossings` on 25750a9 |
+| comparator offset, sigma | 1.75 mV (tt, 30 samples), 1.60 mV (ss_cold, 300 samples) | schematic, CI of 4a5f735 and `make crossings` on 25750a9 |
 | detector offset, held A less held B, sigma | 0.063 mV (tt, 30 samples) | schematic, `make crossings` on 25750a9 |
-| output noise, differential at 1.8 GHz, band 0 | 2.81 nV/rtHz at code 12 with each on switch's thermal noise added by hand, 1.59 nV/rtHz at code 0; an estimate from .noise | extracted, model bench at tt, CI of MODELRUN |
-| area of the drawn core | 0.168 mm2 (167,570 um2) | layout, CI of 1757b70 |
+| output noise, differential at 1.8 GHz, band 0 | 2.81 nV/rtHz at code 12 with each on switch's thermal noise added by hand, 1.59 nV/rtHz at code 0; an estimate from .noise | extracted, model bench at tt, CI of 4a5f735 |
+| area of the drawn core | 0.168 mm2 (167,570 um2) | layout, CI of 4a5f735 |
 
 `make touchstone` writes the core's S-parameters with its tank at each band's calibrated code (1.0 to 3.5 GHz,
 four ports of 50 ohm: inputs 1 and 2, outputs 3 and 4) to build/touchstone after `make datasheet`.
