@@ -93,6 +93,15 @@ def code_sweep(folder):
     return np.array(gains), np.array(s22)
 
 
+def calibrate(band, header, netlist, top, dvdd, folder):
+    """Run the calibration transient: its waveform, the time cal_en rose and the code at the end."""
+    ngspice.run(transient(band, header, netlist, top, dvdd), folder, "cal_tran")
+    wave = measure.read_wrdata(folder / "cal_tran.txt")
+    enabled = measure.rising_edge(wave["time"], wave["v(cal_en)"], dvdd / 2, 0)
+    code = sum(int(wave[f"v(code{bit})"][-1] > dvdd / 2) << bit for bit in range(4))
+    return wave, enabled, code
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -101,10 +110,8 @@ def main():
     top = ngspice.top_level(folder, ROOT)
     frequency = decks.centre(band)
 
-    ngspice.run(transient(band, header, netlist, top, dvdd), folder, "cal_tran")
-    wave = measure.read_wrdata(folder / "cal_tran.txt")
+    wave, enabled, code = calibrate(band, header, netlist, top, dvdd, folder)
     time = wave["time"]
-    enabled = measure.rising_edge(time, wave["v(cal_en)"], dvdd / 2, 0)
     swing = abs(measure.tone(time, wave["v(rf_outp)"], frequency, enabled + 5e-9, enabled + 35e-9))
     try:
         done = measure.rising_edge(time, wave["v(done)"], dvdd / 2, enabled)
@@ -112,7 +119,6 @@ def main():
         print(f"swing_v = {swing:.4g}")
         print("done_ns = nan")
         return 0
-    code = sum(int(wave[f"v(code{bit})"][-1] > dvdd / 2) << bit for bit in range(4))
     after = measure.tone(time, wave["v(rf_outp)"] - wave["v(rf_outn)"], frequency, done + 10e-9, time[-1])
 
     ngspice.run(sweep(band, header, netlist, top, dvdd), folder, "cal_sp")

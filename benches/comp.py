@@ -24,22 +24,22 @@ WINDOW = 10e-9
 BIAS_UA = float(os.environ.get("SIGNOFF_IBIAS_UA", "100"))
 
 
-def transients(header, netlist, top, dvdd, code, amplitudes, name):
-    frequency = decks.centre(BAND)
+def transients(header, netlist, top, dvdd, code, amplitudes, name, band=BAND, vectors="v(rf_outp) v(rf_outn)"):
+    frequency = decks.centre(band)
     step = decks.time_step(frequency)
     runs = []
     for index, amplitude in enumerate(amplitudes):
         runs.append(f"""alterparam amplitude = {amplitude:.5g}
 reset
 tran {step:.4g} {RUN:.4g} 0 {step:.4g}
-wrdata {name}_{index}.txt v(rf_outp) v(rf_outn)
+wrdata {name}_{index}.txt {vectors}
 destroy all""")
     body = "\n".join(runs)
-    return f"""* taitune compression at 2.4 GHz
+    return f"""* taitune compression at {frequency / 1e9:.1f} GHz
 {decks.includes(header, netlist, ROOT, top)}
 .param code={code} amplitude={SMALL}
-{decks.core()}{decks.supplies(BIAS_UA)}{decks.band_pins(BAND, dvdd)}{decks.tone("{amplitude}", frequency)}
-.save v(rf_outp) v(rf_outn)
+{decks.core()}{decks.supplies(BIAS_UA)}{decks.band_pins(band, dvdd)}{decks.tone("{amplitude}", frequency)}
+.save {vectors}
 .control
 set wr_singlescale
 set wr_vecnames

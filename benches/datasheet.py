@@ -11,14 +11,12 @@ sys.path.insert(0, str(ROOT))
 
 from taitune import decks, measure, ngspice  # noqa: E402
 
-from cal import code_sweep, sweep, transient  # noqa: E402
+from cal import calibrate, code_sweep, sweep  # noqa: E402
+from comp import RUN, TARGET_DBM, WINDOW, transients  # noqa: E402
 
 START, STOP, POINTS = 1.0e9, 3.5e9, 251
 # drive from 20 dB below to 10 dB above the small-signal estimate of 6 dBm out, for the 1 dB point
 STEPS_DB = [-20, 0, 2, 4, 6, 8, 10]
-TARGET_DBM = 6.0
-RUN = 40e-9
-WINDOW = 10e-9
 
 
 def frequency_sweep(band, header, netlist, top, dvdd, code):
@@ -31,28 +29,6 @@ set wr_singlescale
 set wr_vecnames
 sp lin {POINTS} {START:.4g} {STOP:.4g}
 wrdata sp_frequency.txt {decks.PORTS}
-.endc
-.end
-"""
-
-
-def power_sweep(band, header, netlist, top, dvdd, code, amplitudes):
-    frequency = decks.centre(band)
-    step = decks.time_step(frequency)
-    runs = "\n".join(f"""alterparam amplitude = {amplitude:.5g}
-reset
-tran {step:.4g} {RUN:.4g} 0 {step:.4g}
-wrdata power_{index}.txt v(rf_outp) v(rf_outn) i(vavdd)
-destroy all""" for index, amplitude in enumerate(amplitudes))
-    return f"""* taitune power sweep, band {band}, code {code}
-{decks.includes(header, netlist, ROOT, top)}
-.param code={code} amplitude=0.01
-{decks.core()}{decks.supplies()}{decks.band_pins(band, dvdd)}{decks.tone("{amplitude}", frequency)}
-.save v(rf_outp) v(rf_outn) i(vavdd)
-.control
-set wr_singlescale
-set wr_vecnames
-{runs}
 .endc
 .end
 """
@@ -78,11 +54,8 @@ def main():
     frequency = decks.centre(band)
 
     # calibration
-    ngspice.run(transient(band, header, netlist, top, dvdd), folder, "cal_tran")
-    wave = measure.read_wrdata(folder / "cal_tran.txt")
-    enabled = measure.rising_edge(wave["time"], wave["v(cal_en)"], dvdd / 2, 0)
+    wave, enabled, code = calibrate(band, header, netlist, top, dvdd, folder)
     done = measure.rising_edge(wave["time"], wave["v(done)"], dvdd / 2, enabled)
-    code = sum(int(wave[f"v(code{bit})"][-1] > dvdd / 2) << bit for bit in range(4))
 
     # gain and match at every code, then over frequency at the chosen one
     ngspice.run(sweep(band, header, netlist, top, dvdd), folder, "cal_sp")
@@ -97,7 +70,8 @@ def main():
     small_gain = gains[code]
     linear = measure.source_peak(TARGET_DBM - small_gain)
     amplitudes = [linear * 10 ** (step / 20) for step in STEPS_DB]
-    ngspice.run(power_sweep(band, header, netlist, top, dvdd, code, amplitudes), folder, "power")
+    deck = transients(header, netlist, top, dvdd, code, amplitudes, "power", band, "v(rf_outp) v(rf_outn) i(vavdd)")
+    ngspice.run(deck, folder, "power")
     output, supply = [], []
     for index in range(len(amplitudes)):
         run = measure.read_wrdata(folder / f"power_{index}.txt")

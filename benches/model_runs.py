@@ -298,12 +298,8 @@ def replay_at(folder, header, netlist, top, temperature, tank):
 
 
 def transistor_calibration(folder, header, netlist, top, dvdd, band=1):
-    ngspice.run(cal.transient(band, header, netlist, top, dvdd), folder, "cal_tran")
-    wave = measure.read_wrdata(folder / "cal_tran.txt")
-    time = wave["time"]
-    enabled = measure.rising_edge(time, wave["v(cal_en)"], dvdd / 2, 0)
-    measure.rising_edge(time, wave["v(done)"], dvdd / 2, enabled)
-    code = sum(int(wave[f"v(code{bit})"][-1] > dvdd / 2) << bit for bit in range(4))
+    wave, enabled, code = cal.calibrate(band, header, netlist, top, dvdd, folder)
+    measure.rising_edge(wave["time"], wave["v(done)"], dvdd / 2, enabled)
     ngspice.run(cal.sweep(band, header, netlist, top, dvdd), folder, "cal_sp")
     gains, s22 = cal.code_sweep(folder)
     return code, gains, s22
