@@ -1,5 +1,6 @@
 """The model's own block runs at one corner and sample, the replayed calibration, and the transistor check."""
 
+import math
 import os
 import re
 import sys
@@ -21,6 +22,9 @@ STATES = [(band, 0) for band in range(4)] + [(0, code) for code in range(1, 16)]
 BOLTZMANN = 1.380649e-23
 # held-level step of the transfer run, per side
 TRANSFER_STEP = 0.02
+# comparator search: the whole span at band 1's level, then a narrow bracket around its offset at the others
+SPAN, STEPS = 0.03, 11
+NEAR, NEAR_STEPS = 0.5e-3, 6
 
 
 def header_at(header, temperature, folder):
@@ -39,12 +43,16 @@ def band_pins():
                    f"rband{bit} band{bit}_s band{bit} 50\n" for bit in (0, 1))
 
 
-def admittance_deck(header, netlist, top, name):
+def pin_levels(band, code, dvdd):
+    """The band and code pins' sources set to a state, without reloading the circuit."""
+    pins = [(f"vband{bit}", band >> bit & 1) for bit in (0, 1)] + [(f"vcode{bit}", code >> bit & 1) for bit in range(4)]
+    return "\n".join(f"alter {source} dc = {level * dvdd:.4g}" for source, level in pins)
+
+
+def admittance_deck(header, netlist, top, name, dvdd):
     runs = []
     for band, code in STATES:
-        runs.append(f"""alterparam band = {band}
-alterparam code = {code}
-reset
+        runs.append(f"""{pin_levels(band, code, dvdd)}
 sp lin 4 {FREQUENCIES[0]:.4g} {FREQUENCIES[-1]:.4g}
 wrdata {name}_b{band}_c{code}.txt {decks.PORTS}
 destroy all""")
@@ -70,18 +78,18 @@ def node_runs(folder, name):
 def detector_deck(header, netlist, levels):
     """Held A less held B with the loop's timing: equal tones at each band's swing, then B one step higher.
 
-    A 25 ps step reads the same offsets as a 12.5 ps step to within a few microvolts, in half the time.
+    A 25 ps step reads the same offsets as a 12.5 ps step to within a few microvolts, in half the time. The holds
+    are read just before the comparator's clock, where the run ends.
     """
     states = [(band, level, 0.0) for band, level in enumerate(levels)] + [(1, levels[1], TRANSFER_STEP)]
     runs = []
     for index, (band, level, step) in enumerate(states):
-        runs.append(f"""alterparam freq = {decks.centre(band):.4g}
-alterparam amp = {level:.5g}
-alterparam step = {step:.5g}
-reset
-tran 2p 125n 0 25p
-meas tran a_at_clock find v(outa) at=109.9n
-meas tran b_at_clock find v(outb) at=109.9n
+        runs.append(f"""alter vfreq dc = {decks.centre(band) / 1e9:.6g}
+alter vamp dc = {level:.5g}
+alter vsize dc = {step:.5g}
+tran 2p 90n 0 25p
+meas tran a_at_clock find v(outa) at=89.9n
+meas tran b_at_clock find v(outb) at=89.9n
 let difference = (a_at_clock - b_at_clock) * 1e6
 echo "held {index} $&b_at_clock $&difference"
 destroy all""")
@@ -94,18 +102,21 @@ vdvdd dvdd 0 {{dvdd}}
 iibias avdd ibias 100u
 xbias ibias vgb vcas vbdet vndet avdd 0 ta_bias
 
-.param freq=2e9 amp=0.35 step=0
-vamp amp 0 pwl(0 {{amp}} 65n {{amp}} 65.1n {{amp + step}})
-brfp rfp_src 0 v = {{vdd}} + v(amp) * sin(2 * pi * freq * time)
-brfn rfn_src 0 v = {{vdd}} - v(amp) * sin(2 * pi * freq * time)
+* tone in GHz and V per side, and a step of its size at 45 ns
+vfreq freq 0 dc 2
+vamp amp 0 dc 0.35
+vsize size 0 dc 0
+vshape shape 0 pwl(0 0 45n 0 45.1n 1)
+brfp rfp_src 0 v = {{vdd}} + (v(amp) + v(size) * v(shape)) * sin(2e9 * pi * v(freq) * time)
+brfn rfn_src 0 v = {{vdd}} - (v(amp) + v(size) * v(shape)) * sin(2e9 * pi * v(freq) * time)
 rsp rfp_src rfp 50
 rsn rfn_src rfn 50
 
 * one comparison of the loop: reset and track A, reset and track B, clock half a period after B opens
-vrst rst_src 0 pwl(0 0 30n 0 30.1n {{dvdd}} 40n {{dvdd}} 40.1n 0 70n 0 70.1n {{dvdd}} 80n {{dvdd}} 80.1n 0)
-vsela sela_src 0 pwl(0 0 30n 0 30.1n {{dvdd}} 60n {{dvdd}} 60.1n 0)
-vselb selb_src 0 pwl(0 0 70n 0 70.1n {{dvdd}} 100n {{dvdd}} 100.1n 0)
-vclk clk_src 0 pwl(0 0 110n 0 110.1n {{dvdd}} 120n {{dvdd}} 120.1n 0)
+vrst rst_src 0 pwl(0 0 10n 0 10.1n {{dvdd}} 20n {{dvdd}} 20.1n 0 50n 0 50.1n {{dvdd}} 60n {{dvdd}} 60.1n 0)
+vsela sela_src 0 pwl(0 0 10n 0 10.1n {{dvdd}} 40n {{dvdd}} 40.1n 0)
+vselb selb_src 0 pwl(0 0 50n 0 50.1n {{dvdd}} 80n {{dvdd}} 80.1n 0)
+vclk clk_src 0 pwl(0 0 90n 0 90.1n {{dvdd}} 100n {{dvdd}} 100.1n 0)
 xbrst rst_src 0 0 dvdd dvdd rst sky130_fd_sc_hd__buf_2
 xbsela sela_src 0 0 dvdd dvdd sela sky130_fd_sc_hd__buf_2
 xbselb selb_src 0 0 dvdd dvdd selb sky130_fd_sc_hd__buf_2
@@ -124,40 +135,54 @@ save outa outb
 """
 
 
-def comparator_deck(header, netlist, levels, steps=11, span=0.03):
-    """Offset by bisection of the differential input, at each held level in turn."""
-    searches = []
-    for index, level in enumerate(levels):
-        searches.append(f"""alterparam vcm = {level:.5g}
-let low = -{span}
-let high = {span}
+def bisection(index, low, high, steps):
+    return f"""let low = {low}
+let high = {high}
 let step = 0
 while step < {steps}
   let middle = (low + high) / 2
-  alterparam vdiff = $&middle
-  reset
-  tran 20p 36n
-  meas tran supply find v(dvdd) at=35n
-  meas tran decision find v(outp) at=35n
+  let positive = common + middle / 2
+  let negative = common - middle / 2
+  alter vip dc = positive
+  alter vin dc = negative
+  tran 20p 17.5n
+  meas tran supply find v(dvdd) at=17n
+  meas tran decision find v(outp) at=17n
   if decision > supply / 2
     let high = middle
   else
     let low = middle
   end
-  echo "probe $&middle"
   let step = step + 1
 end
 let offset = (low + high) / 2
-echo "offset {index} $&offset"
-""")
-    body = "\n".join(searches)
+set offset{index} = $&offset
+echo "offset {index} $offset{index}"
+"""
+
+
+def comparator_deck(header, netlist, levels, first=1):
+    """Offset by bisection of the differential input at each held level.
+
+    The level of band `first` is searched across the whole span; the others only within NEAR of its offset,
+    as the offsets of the four levels differ by tens of microvolts (comparator_offsets checks the bracket).
+    The clock rises at 2 and 12 ns and the decision is read 5 ns after the second edge, as in cmpos.
+    """
+    searches = [f"let common = {levels[first]:.5g}\n" + bisection(first, -SPAN, SPAN, STEPS)]
+    for index, level in enumerate(levels):
+        if index != first:
+            searches.append(f"let common = {level:.5g}\n"
+                            + bisection(index, f"$offset{first} - {NEAR}", f"$offset{first} + {NEAR}", NEAR_STEPS))
+    return comparator_text(header, netlist, "\n".join(searches))
+
+
+def comparator_text(header, netlist, body):
     return f"""* taitune comparator offsets
 .include "{header}"
 .include "{netlist}"
-.param vdiff=0 vcm=0.95
 vdvdd dvdd 0 {{dvdd}}
-vip inp_src 0 {{vcm + vdiff / 2}}
-vin inn_src 0 {{vcm - vdiff / 2}}
+vip inp_src 0 dc 0.95
+vin inn_src 0 dc 0.95
 
 * inputs as from the hold capacitors
 rip inp_src inp 1k
@@ -165,7 +190,7 @@ rin inn_src inn 1k
 chp inp 0 0.5p
 chn inn 0 0.5p
 
-vclk clk_src 0 pulse(0 {{dvdd}} 10n 100p 100p 9.9n 20n)
+vclk clk_src 0 pulse(0 {{dvdd}} 2n 100p 100p 5.9n 10n)
 xbclk clk_src 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
 xcmp inp inn clk outp outn dvdd 0 ta_cmp
 xlp outp 0 0 dvdd dvdd outp_load sky130_fd_sc_hd__buf_1
@@ -179,16 +204,33 @@ save outp outn dvdd
 """
 
 
+def comparator_offsets(folder, header, netlist, levels, name, first=1):
+    """Offsets at each level; a level whose narrow search ends at its bracket's edge is searched again in full."""
+    offsets = [value[0] for value in echoed(ngspice.run(comparator_deck(header, netlist, levels, first), folder, name),
+                                            "offset", len(levels), 1)]
+    margin = 2 * NEAR / 2 ** NEAR_STEPS
+    wide = [index for index in range(len(levels))
+            if index != first and abs(offsets[index] - offsets[first]) > NEAR - margin]
+    for index in wide:
+        body = f"let common = {levels[index]:.5g}\n" + bisection(index, -SPAN, SPAN, STEPS)
+        log = ngspice.run(comparator_text(header, netlist, body), folder, f"{name}_{index}")
+        offsets[index] = echoed(log, "offset", [index], 1)[0][0]
+    if max(abs(value) for value in offsets) > SPAN - 2 * SPAN / 2 ** STEPS:
+        raise ngspice.SimulationError(f"comparator offset at the edge of the search: {offsets}")
+    return offsets
+
+
 def echoed(log, tag, count, columns):
     values = {}
     for line in log.splitlines():
         tokens = line.split()
         if len(tokens) == columns + 2 and tokens[0] == tag:
             values[int(tokens[1])] = [float(token) for token in tokens[2:]]
-    missing = [index for index in range(count) if index not in values]
+    indices = range(count) if isinstance(count, int) else count
+    missing = [index for index in indices if index not in values]
     if missing:
         raise ngspice.SimulationError(f"no {tag} line for runs {missing}")
-    return [values[index] for index in range(count)]
+    return [values[index] for index in indices]
 
 
 def output_noise_deck(header, netlist, top, band, code):
@@ -213,6 +255,99 @@ echo "noise 0 $&density"
 .endc
 .end
 """
+
+
+def integrating(netlist):
+    """ta_cmp as at the start of its evaluation: drains and latch nodes held, their currents' difference at `diff`.
+
+    A copy of the subcircuit from the run's own netlist; the holding sources and the current sense are noiseless.
+    """
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt ta_cmp (.*?)$(.*?)^\.ends", text, flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not found:
+        raise ngspice.SimulationError(f"{netlist}: no ta_cmp subcircuit")
+    ports, body = found.group(1).split(), found.group(2)
+    if ports != ["inp", "inn", "clk", "outp", "outn", "dvdd", "gnd"]:
+        raise ngspice.SimulationError(f"ta_cmp ports changed: {ports}")
+    return f""".subckt ta_cmp_integrating {' '.join(ports)} diff
+{body.strip()}
+vholdp dp 0 dc 1.5
+vholdn dn 0 dc 1.5
+vlatn latn 0 dc {{dvdd}}
+vlatp latp 0 dc {{dvdd}}
+hdiff diff 0 poly(2) vholdp vholdn 0 1k -1k
+.ends
+"""
+
+
+def comparator_noise_deck(header, netlist, level, dvdd):
+    """Input noise of the comparator's pair while it integrates, and the time that it integrates for."""
+    return f"""* taitune comparator noise while integrating
+.include "{header}"
+.include "{netlist}"
+{integrating(netlist)}
+vdvdd dvdd 0 {{dvdd}}
+vsignal signal 0 dc 0 ac 1
+bip inp 0 v = {level:.5g} + v(signal) / 2
+bin inn 0 v = {level:.5g} - v(signal) / 2
+vclk clk 0 dc {{dvdd}}
+xheld inp inn clk heldp heldn dvdd 0 diff ta_cmp_integrating
+
+* the comparator itself, once, for the time it integrates
+vip inp2 0 dc {level:.5g}
+vin inn2 0 dc {level:.5g}
+vclk2 clk2 0 pulse(0 {{dvdd}} 2n 100p 100p 5.9n 10n)
+xcmp inp2 inn2 clk2 outp outn dvdd 0 ta_cmp
+
+.control
+op
+let held = {dvdd} - @m.xheld.xm3.msky130_fd_pr__nfet_01v8[vth] / 4
+alter v.xheld.vholdp dc = held
+alter v.xheld.vholdn dc = held
+op
+let gm = @m.xheld.xm1.msky130_fd_pr__nfet_01v8[gm]
+let vth = @m.xheld.xm3.msky130_fd_pr__nfet_01v8[vth]
+let target = {dvdd} - vth
+set target = "$&target"
+echo "pair 0 $&gm $&vth"
+noise v(diff) vsignal dec 10 1meg 100g
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata cmp_noise.txt inoise_spectrum
+tran 5p 8n
+let common = (v(xcmp.dp) + v(xcmp.dn)) / 2
+meas tran edge when v(clk2) = {dvdd / 2:.4g} rise=1
+meas tran fallen when common = $target fall=1
+echo "integrates 0 $&edge $&fallen"
+.endc
+.end
+"""
+
+
+def comparator_noise(folder, header, netlist, level, dvdd):
+    """Input noise of the comparator, an estimate.
+
+    While the pair integrates (from the clock edge until its drains have fallen by the latch devices' threshold,
+    time T), its differential input noise reaches the decision through the integrator's sinc^2 response, so
+    sigma^2 is the integral of S(f) sinc^2(pi f T) from 1 MHz up; slower noise acts as offset within one
+    calibration. The operating point holds the drains a quarter of that threshold below dvdd.
+    """
+    text = ngspice.run(comparator_noise_deck(header, netlist, level, dvdd), folder, "cmp_noise")
+    gm, vth = echoed(text, "pair", 1, 2)[0]
+    edge, fallen = echoed(text, "integrates", 1, 2)[0]
+    integration = fallen - edge
+    spectrum = measure.read_wrdata(Path(folder) / "cmp_noise.txt")
+    frequency = np.asarray(spectrum["frequency"], dtype=float)
+    density = np.asarray(spectrum["inoise_spectrum"], dtype=float)
+    power = density ** 2 * np.sinc(frequency * integration) ** 2
+    sigma = math.sqrt(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency)))
+    at = int(np.argmin(abs(frequency - 1 / (2 * integration))))
+    print(f"# comparator noise estimate from .noise while integrating: pair gm {gm * 1e3:.3g} mS, latch threshold "
+          f"{vth:.3g} V, integrates {integration * 1e9:.3g} ns, input noise {density[at] * 1e9:.3g} nV/rtHz at "
+          f"{frequency[at] / 1e6:.3g} MHz")
+    print(f"comparator_noise_uv = {sigma * 1e6:.4g}")
+    return sigma
 
 
 def held_deck(header, netlist, top, band, codes):
@@ -263,11 +398,11 @@ def label(temperature):
     return f"t{temperature + 273}"
 
 
-def replay_at(folder, header, netlist, top, temperature, tank):
+def replay_at(folder, header, netlist, top, temperature, tank, dvdd):
     """Admittances, holds and comparator at one temperature, and the replayed calibration of every band."""
     name = label(temperature)
     at = header_at(header, temperature, folder)
-    ngspice.run(admittance_deck(at, netlist, top, name), folder, f"node_{name}")
+    ngspice.run(admittance_deck(at, netlist, top, name, dvdd), folder, f"node_{name}")
     node = model.Node(FREQUENCIES, node_runs(folder, name))
     swings = [model.swing(node, band, cal.TONE) for band in model.BANDS]
 
@@ -276,10 +411,7 @@ def replay_at(folder, header, netlist, top, temperature, tank):
     detector = [difference * 1e-6 for _, difference in held[:4]]
     transfer = (held[1][1] - held[4][1]) * 1e-6 / TRANSFER_STEP
     levels = [level for level, _ in held[:4]]
-    comparator = [value[0] for value in
-                  echoed(ngspice.run(comparator_deck(at, netlist, levels), folder, f"cmp_{name}"), "offset", 4, 1)]
-    if max(abs(value) for value in comparator) > 0.0299:
-        raise ngspice.SimulationError(f"comparator offset at the edge of the search: {comparator}")
+    comparator = comparator_offsets(folder, at, netlist, levels, f"cmp_{name}")
 
     bands = []
     for band in model.BANDS:
@@ -337,7 +469,8 @@ def main():
     tank = model.Tank.read(ROOT / "spice" / "ta_tank.spice")
 
     temperatures = sorted(set(TEMPERATURES) | {corner_temperature})
-    runs = {temperature: replay_at(folder, header, netlist, top, temperature, tank) for temperature in temperatures}
+    runs = {temperature: replay_at(folder, header, netlist, top, temperature, tank, dvdd)
+            for temperature in temperatures}
 
     losses = [band["loss"] for temperature in TEMPERATURES for band in runs[temperature][1]]
     drift = []
@@ -368,6 +501,7 @@ def main():
         print(f"model_code_held = {model_code}")
 
         noise(folder, header, netlist, top, corner, runs[corner_temperature][0], corner_temperature)
+        comparator_noise(folder, header, netlist, corner[1]["level"], dvdd)
         code, gains, s22 = transistor_calibration(folder, header, netlist, top, dvdd)
         model_s22 = corner[1]["s22"]
         for each in model.CODES:
