@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CORES ?= $(shell nproc)
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all build netlists rtl layout flow test test-python test-logic signoff amp-rfb capbank-ac capbank-settle bias-loop crossings model-sweep datasheet touchstone plots clean
+.PHONY: all build netlists rtl layout flow test test-python test-logic signoff amp-rfb capbank-ac capbank-settle bias-loop cmp-decision crossings model-sweep datasheet touchstone plots clean
 
 all: build
 	$(SIM) cal --corner tt --at band=0,1,2,3
@@ -81,6 +81,9 @@ capbank-settle: build
 
 bias-loop: build
 	for corner in tt ss_hot ss_cold ff_cold; do $(SIM) biasloop --corner $$corner; done
+
+cmp-decision: build
+	for corner in tt ss_hot ss_cold ff_cold; do $(SIM) cmpdec --corner $$corner; done
 
 # each block's shortest bench at the crossings of the ranges, and the long mismatch runs, outside CI
 crossings: build

@@ -205,8 +205,10 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
      - Take the noise where no thick switch is on, or add each on switch's 4kT/Ron in the model.
      - Now: ``model`` prints the output noise at 1.8 GHz, band 0: 1.59 nV/rtHz differential at code 0 from
        .noise, and 2.81 nV/rtHz at the chosen code 12 with each on switch's 4kT Re(dY) added by hand
-       (2.79 nV/rtHz raw), both estimates at tt. Not built: the comparator's noise, because a .noise run with
-       the clock high leaves its input pair in triode (pending).
+       (2.79 nV/rtHz raw), both estimates at tt. The comparator's noise is estimated from .noise with its
+       drains and latch nodes held as at the start of its evaluation, weighted by the integrator's sinc^2
+       response over the time its drains take to fall by the latch threshold: 295 uV rms at tt
+       (``signoff sim model`` at tt, b4fedef).
    * - DR20
      - The replica bias loop in ta_bias is a feedback loop whose stability no bench showed.
      - Costs margin
@@ -287,4 +289,9 @@ Findings of the project's own runs
      - Costs margin
      - The setup slack on that path is 0.94 ns at the slow corner, so a decision up to 0.9 ns slower still
        closes.
-     - Now: ``make flow``. Not run: the comparator's decision time at ss_cold from a transistor bench.
+     - Now: ``make flow`` and ``make cmp-decision`` (``cmpdec``: from the core's cmp_clk pin to its cmp pin
+       through the same buffers, after a decision of the other sign). At 100 uV of input the decision takes
+       4.51 ns at ss_cold, 1.59 ns at ss_hot, 1.03 ns at tt and 0.72 ns at ff_cold; at 1 mV, 1.88 ns at
+       ss_cold (b4fedef). With the logic's own delay to cmp_clk on top, the 7 ns budget holds down to 100 uV
+       at every corner; smaller inputs take longer, and near the swing peak the holds of neighbouring codes
+       differ by about 1 mV.

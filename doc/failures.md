@@ -182,5 +182,8 @@ it chooses the transistors' code at all four corners (S22 error under 0.001 dB).
 ## Comparator noise from .noise in triode
 
 A .noise run of the comparator with its clock high found the input pair's drains at 3 mV, in triode, and gave
-5.3 mV of input noise, which is no measure of the decision noise. The figure was dropped, and the comparator's
-noise stays open on the pending list.
+5.3 mV of input noise, which is no measure of the decision noise. The noise is now taken where it matters, at
+the start of the evaluation: a copy of ta_cmp with its drains held a quarter of the latch threshold below dvdd
+and its latch nodes at dvdd, the pair saturated, and the input noise weighted by the integrator's response
+over the time the drains take to fall by that threshold (0.12 ns). The estimate is 295 uV rms at tt
+(b4fedef).
