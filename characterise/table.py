@@ -1,7 +1,9 @@
-"""Print the tables of doc/crossings.md from the last `make crossings`.
+"""Print the tables of doc/crossings.md from the last `make crossings`, or with `model_sweep` those of the
+datasheet from the last `make model-sweep`.
 
-The first table sets signoff's values.csv out by corner; the second gives each mismatch sample of the whole
-circuit's calibration with its chosen and best code, from the run's printed figures.
+The first table sets signoff's values.csv out by corner. For the crossings the second gives each mismatch sample
+of the whole circuit's calibration with its chosen and best code; for the model sweep it counts each corner's
+samples, the ones that printed no figures, and the spread of their loss, from the runs' printed figures.
 """
 
 import csv
@@ -11,7 +13,6 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RUNS = ROOT / "build/signoff/crossings/spec"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 
@@ -22,10 +23,10 @@ def number(text):
         return text
 
 
-def main():
-    corners = [corner["name"] for corner in tomllib.loads((ROOT / "characterise/crossings.toml").read_text())["corner"]]
+def by_corner(runs, config):
+    corners = [corner["name"] for corner in tomllib.loads(config.read_text())["corner"]]
     table = {}
-    with open(RUNS / "values.csv", newline="") as handle:
+    with open(runs / "values.csv", newline="") as handle:
         for record in csv.DictReader(handle):
             corner, _, point = record["where"].partition(" ")
             corner = corner.rstrip(",")
@@ -36,15 +37,50 @@ def main():
     print("|---|" + "---|" * len(corners))
     for label, values in table.items():
         print(f"| {label} | " + " | ".join(values.get(corner, "-") for corner in corners) + " |")
+    return corners
 
+
+def figures(folder):
+    log = (folder / "command.log").read_text(errors="replace").splitlines() if (folder / "command.log").exists() else []
+    return dict(match.groups() for match in map(FIGURE.match, log) if match)
+
+
+def samples(runs, corner):
+    return sorted(runs.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+
+
+def crossings():
+    runs = ROOT / "build/signoff/crossings/spec"
+    by_corner(runs, ROOT / "characterise/crossings.toml")
     print()
     names = ("done_ns", "code", "best_code", "loss_db", "s22_db", "swing_v")
     print("| calibration run | " + " | ".join(names) + " |")
     print("|---|" + "---|" * len(names))
-    for folder in sorted((RUNS / "cal").glob("*_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1])):
-        log = (folder / "command.log").read_text(errors="replace").splitlines()
-        figures = dict(match.groups() for match in map(FIGURE.match, log) if match)
-        print(f"| {folder.name} | " + " | ".join(number(figures.get(name, "none")) for name in names) + " |")
+    for folder in samples(runs / "cal", "*"):
+        found = figures(folder)
+        print(f"| {folder.name} | " + " | ".join(number(found.get(name, "none")) for name in names) + " |")
+
+
+def model_sweep():
+    runs = ROOT / "build/signoff/model_sweep/spec"
+    corners = by_corner(runs, ROOT / "characterise/model.toml")
+    print()
+    print("| corner | samples | without figures | loss above 0 dB | largest loss (dB) | mean loss (dB) |")
+    print("|---|---|---|---|---|---|")
+    for corner in corners:
+        folders = samples(runs / "model", corner)
+        losses = [float(found["loss_db"]) for found in map(figures, folders) if "loss_db" in found]
+        mean = sum(losses) / len(losses) if losses else float("nan")
+        print(f"| {corner} | {len(folders)} | {len(folders) - len(losses)} | {sum(loss > 0 for loss in losses)} | "
+              f"{number(max(losses, default=float('nan')))} | {number(mean)} |")
+
+
+def main():
+    choice = sys.argv[1] if len(sys.argv) > 1 else "crossings"
+    if choice not in ("crossings", "model_sweep"):
+        print(f"unknown table {choice}: crossings or model_sweep", file=sys.stderr)
+        return 2
+    {"crossings": crossings, "model_sweep": model_sweep}[choice]()
     return 0
 
 

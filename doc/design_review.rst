@@ -112,7 +112,11 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
        integration the sixteen cases take 316 to 382 s each with seven other runs beside them (25750a9), and
        ``cal`` has 12 minutes. CI took 1322 s for commit 4611a30, and 3860 s on a
        clean clone of 4a5f735, over the 30 minute aim: the sign-off's rows took 1769 s and its three faults
-       1818 s, most of it the model fault's 30 samples of 1.8 minutes, which signoff ran two at a time.
+       1818 s, most of it the model fault's 30 samples of 1.8 minutes, which signoff ran two at a time. The
+       model's block runs now keep one circuit load each (``alter`` in place of ``reset``) and search the
+       comparator's other levels in a narrow bracket, the same offsets to within the search's step, and CI
+       took 2511 s on a clean clone of e327471 (rows 1325 s, faults 908 s), with ``make model-sweep``
+       running beside it at low priority; still over the aim (pending).
    * - DR11
      - The schematic rows can all pass while the extracted core, which the binding rows name, misses S22, gain
        or stability (40 fF of output-to-gate coupling).

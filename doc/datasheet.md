@@ -56,26 +56,26 @@ restart. With no tone at the input the loop still finishes in 32 clocks, at code
 
 | figure | limit | worst value | where | source | run |
 |---|---|---|---|---|---|
-| s22_calibrated | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted | CI of 4a5f735 |
-| gain | at least 6 dB | 7.19 dB | ss_hot band 0 | extracted | CI of 4a5f735 |
-| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.21 dB | ss_hot | extracted | CI of 4a5f735 |
-| calibration_time | at most 1000 ns | 625.5 ns | ss_hot band 0 | extracted | CI of 4a5f735 |
-| calibration_gain_loss | at most 0.3 dB | 0.063 dB | ss_cold band 2 | extracted | CI of 4a5f735 |
-| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.097 dB | tt, 30 samples | model | CI of 4a5f735 |
-| model_agreement | within 2 dB | 0.0003 dB | ff_cold | model against extracted | CI of 4a5f735 |
-| s22_temperature_drift | at most -6 dB, stretch | -13.74 dB | ss_hot | model | CI of 4a5f735 |
-| stability | mu above 1 | 1.0020 | ss_cold | extracted | CI of 4a5f735 |
-| supply_current | at most 100 mA | 53.7 mA | tt | extracted | CI of 4a5f735 |
-| function | at least 6 dB after calibration | 7.08 dB | ss_hot band 0 | extracted | CI of 4a5f735 |
-| startup | at most 1000 ns | 202.3 ns | ss_hot | extracted | CI of 4a5f735 |
-| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp) | CI of 4a5f735 |
-| s22_calibrated_stretch | at most -10 dB, stretch | -13.74 dB | ss_hot band 3 | extracted | CI of 4a5f735 |
-| logic_bench | no failures | 0 |  | RTL | CI of 4a5f735 |
-| logic_reset | no unknown outputs | 0 |  | RTL | CI of 4a5f735 |
-| flow_violations | none | 0 |  | routed logic | CI of 4a5f735 |
-| flow_setup_slack | at least 0 ns | 0.937 ns | slow | routed logic | CI of 4a5f735 |
-| flow_hold_slack | at least 0 ns | 0.197 ns | fast | routed logic | CI of 4a5f735 |
-| core_s22 | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted | ta_core configuration, CI of 4a5f735 |
+| s22_calibrated | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted | CI of e327471 |
+| gain | at least 6 dB | 7.19 dB | ss_hot band 0 | extracted | CI of e327471 |
+| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.21 dB | ss_hot | extracted | CI of e327471 |
+| calibration_time | at most 1000 ns | 625.5 ns | ss_hot band 0 | extracted | CI of e327471 |
+| calibration_gain_loss | at most 0.3 dB | 0.063 dB | ss_cold band 2 | extracted | CI of e327471 |
+| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.098 dB | tt, 30 samples | model | CI of e327471 |
+| model_agreement | within 2 dB | 0.0003 dB | ff_cold | model against extracted | CI of e327471 |
+| s22_temperature_drift | at most -6 dB, stretch | -13.74 dB | ss_hot | model | CI of e327471 |
+| stability | mu above 1 | 1.0020 | ss_cold | extracted | CI of e327471 |
+| supply_current | at most 100 mA | 53.7 mA | tt | extracted | CI of e327471 |
+| function | at least 6 dB after calibration | 7.08 dB | ss_hot band 0 | extracted | CI of e327471 |
+| startup | at most 1000 ns | 202.3 ns | ss_hot | extracted | CI of e327471 |
+| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp) | CI of e327471 |
+| s22_calibrated_stretch | at most -10 dB, stretch | -13.74 dB | ss_hot band 3 | extracted | CI of e327471 |
+| logic_bench | no failures | 0 |  | RTL | CI of e327471 |
+| logic_reset | no unknown outputs | 0 |  | RTL | CI of e327471 |
+| flow_violations | none | 0 |  | routed logic | CI of e327471 |
+| flow_setup_slack | at least 0 ns | 0.937 ns | slow | routed logic | CI of e327471 |
+| flow_hold_slack | at least 0 ns | 0.197 ns | fast | routed logic | CI of e327471 |
+| core_s22 | at most -8 dB | -13.74 dB | ss_hot band 3 | extracted | ta_core configuration, CI of e327471 |
 
 ## Typical curves
 
@@ -113,13 +113,22 @@ the whole avdd power (amplifier, bias and control circuits), 52.0 mA at 3.3 V.
 |---|---|---|---|---|---|
 | supply current, avdd and dvdd (mA) | 53.7 | 52.8 | 53.0 | 53.9 | extracted, `make datasheet` on b81c887 |
 | least stability factor mu | 1.0022 | 1.0021 | 1.0020 | 1.0023 | extracted, `make datasheet` on b81c887 |
+| comparator input noise, rms (uV), an estimate from .noise | 295 | 343 | 232 | 255 | schematic (ta_cmp), model bench, CI of e327471 |
+| comparator decision time at 100 uV (ns) | 1.03 | 1.59 | 4.51 | 0.72 | schematic (ta_cmp), `make cmp-decision` on b4fedef |
+| comparator decision time at 1 mV (ns) | 0.97 | 1.45 | 1.88 | 0.69 | schematic (ta_cmp), `make cmp-decision` on b4fedef |
+
+The comparator's noise is taken at the start of its evaluation: its drains are held a quarter of the latch
+threshold below dvdd and its latch nodes at dvdd, and the input noise from .noise is weighted by the
+integrator's response over the time the drains take to fall by that threshold (0.08 to 0.18 ns). The decision
+time runs from the core's cmp_clk pin to its cmp pin through the core's buffers, after a decision of the other
+sign; the logic's timing allows 7 ns.
 
 | figure | value | source |
 |---|---|---|
-| comparator offset, sigma | 1.75 mV (tt, 30 samples), 1.60 mV (ss_cold, 300 samples) | schematic, CI of 4a5f735 and `make crossings` on 25750a9 |
+| comparator offset, sigma | 1.75 mV (tt, 30 samples), 1.60 mV (ss_cold, 300 samples) | schematic, CI of e327471 and `make crossings` on 25750a9 |
 | detector offset, held A less held B, sigma | 0.063 mV (tt, 30 samples) | schematic, `make crossings` on 25750a9 |
-| output noise, differential at 1.8 GHz, band 0 | 2.81 nV/rtHz at code 12 with each on switch's thermal noise added by hand, 1.59 nV/rtHz at code 0; an estimate from .noise | extracted, model bench at tt, CI of 4a5f735 |
-| area of the drawn core | 0.168 mm2 (167,570 um2) | layout, CI of 4a5f735 |
+| output noise, differential at 1.8 GHz, band 0 | 2.81 nV/rtHz at code 12 with each on switch's thermal noise added by hand, 1.59 nV/rtHz at code 0; an estimate from .noise | extracted, model bench at tt, CI of e327471 |
+| area of the drawn core | 0.168 mm2 (167,570 um2) | layout, CI of e327471 |
 
 `make touchstone` writes the core's S-parameters with its tank at each band's calibrated code (1.0 to 3.5 GHz,
 four ports of 50 ohm: inputs 1 and 2, outputs 3 and 4) to build/touchstone after `make datasheet`.
@@ -128,8 +137,6 @@ four ports of 50 ohm: inputs 1 and 2, outputs 3 and 4) to build/touchstone after
 
 Every row of the specification is met. These are still open, from the pending list:
 
-- The model prints no comparator noise. A .noise run with the comparator's clock high leaves its input pair in
-  triode, so that figure was dropped, and no replacement is built.
 - `make model-sweep`, the model over 300 samples at every corner, has not run (about 36 CPU-hours). The
   sign-off runs 30 samples at tt and the nominal runs at the four corners.
 - Three design budgets of the review are missed while the rows they serve are met: the array's loss at code 15 at
