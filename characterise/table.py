@@ -3,11 +3,13 @@ datasheet from the last `make model-sweep`.
 
 The first table sets signoff's values.csv out by corner. For the crossings the second gives each mismatch sample
 of the whole circuit's calibration with its chosen and best code; for the model sweep it counts each corner's
-samples, the ones that printed no figures, and the spread of their loss, from the runs' printed figures.
+samples and the ones that printed no figures, and gives the spread of the others' loss and offsets (3 sigma and
+sigma with the sample deviation, as signoff takes them), from the runs' printed figures.
 """
 
 import csv
 import re
+import statistics
 import sys
 import tomllib
 from pathlib import Path
@@ -65,14 +67,20 @@ def model_sweep():
     runs = ROOT / "build/signoff/model_sweep/spec"
     corners = by_corner(runs, ROOT / "characterise/model.toml")
     print()
-    print("| corner | samples | without figures | loss above 0 dB | largest loss (dB) | mean loss (dB) |")
-    print("|---|---|---|---|---|---|")
+    print("| corner | samples | without figures | mean loss (dB) | loss, 3 sigma (dB) | largest loss (dB) | "
+          "comparator offset, sigma (mV) | detector offset, sigma (mV) |")
+    print("|---|---|---|---|---|---|---|---|")
     for corner in corners:
         folders = samples(runs / "model", corner)
-        losses = [float(found["loss_db"]) for found in map(figures, folders) if "loss_db" in found]
-        mean = sum(losses) / len(losses) if losses else float("nan")
-        print(f"| {corner} | {len(folders)} | {len(folders) - len(losses)} | {sum(loss > 0 for loss in losses)} | "
-              f"{number(max(losses, default=float('nan')))} | {number(mean)} |")
+        found = [each for each in map(figures, folders) if "loss_db" in each]
+        loss, comparator, detector = ([float(each[name]) for each in found]
+                                      for name in ("loss_db", "comparator_offset_mv", "detector_offset_mv"))
+        if len(found) < 2:
+            print(f"| {corner} | {len(folders)} | {len(folders) - len(found)} | - | - | - | - | - |")
+            continue
+        print(f"| {corner} | {len(folders)} | {len(folders) - len(found)} | {number(statistics.mean(loss))} | "
+              f"{number(statistics.mean(loss) + 3 * statistics.stdev(loss))} | {number(max(loss))} | "
+              f"{number(statistics.stdev(comparator))} | {number(statistics.stdev(detector))} |")
 
 
 def main():

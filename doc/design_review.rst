@@ -38,9 +38,10 @@ waits for the part that it needs (the loop model, the logic's benches and its fl
        25750a9). ``make crossings`` ran ``cal`` at ss_hot band 0 with five mismatch samples: four chose code
        9, the best code, and one code 8 (loss 0.099 dB, S22 -15.3 dB). The comparator's sigma is 1.60 mV at
        ss_cold and 1.64 mV at the lowest held level (300 samples each), the detector's A less B 0.063 mV (30
-       samples at tt); see Crossing runs. It stays open (budget_tone_swing) until the model runs the
-       lowest tone over 30 samples. ``model`` over 30 samples at tt replays all four bands at -40, 27 and
-       105 C with each sample's own offsets: 3 sigma loss 0.097 dB (CI, 4a5f735).
+       samples at tt); see Crossing runs. ``model`` over 30 samples at tt replays all four bands at -40, 27
+       and 105 C with each sample's own offsets: 3 sigma loss 0.097 dB (CI, 4a5f735). ``make model-sweep``
+       over 300 samples a corner gives 0.153 dB at ss_hot, where the swing is lowest (b4fedef; see the
+       datasheet). The floor itself stays open (budget_tone_swing).
    * - DR3
      - A model with one lumped parasitic capacitance misses the 2 dB agreement row near an S22 null.
      - Blocks a binding row

@@ -133,12 +133,34 @@ sign; the logic's timing allows 7 ns.
 `make touchstone` writes the core's S-parameters with its tank at each band's calibrated code (1.0 to 3.5 GHz,
 four ports of 50 ohm: inputs 1 and 2, outputs 3 and 4) to build/touchstone after `make datasheet`.
 
+## The model over mismatch
+
+`make model-sweep` on b4fedef ran the model over 300 mismatch samples at each corner (characterise/model.toml;
+the tables come from `python3 characterise/table.py model_sweep`). Each sample simulates its own comparator
+and detector offsets and the output node's admittance at -40, 27 and 105 C and replays the calibration of all
+four bands; the loss is the worst over bands and temperatures, and the offsets are at the corner's temperature.
+
+| corner | samples with figures | mean loss (dB) | loss, 3 sigma (dB) | largest loss (dB) | comparator offset, sigma (mV) | detector offset, sigma (mV) |
+|---|---|---|---|---|---|---|
+| tt | 292 of 300, and 8 run again | 0.0228 | 0.094 | 0.126 | 1.62 | 0.057 |
+| ss_hot | 300 | 0.0375 | 0.153 | 0.118 | 1.63 | 0.033 |
+| ss_cold | 300 | 0.0375 | 0.153 | 0.118 | 1.66 | 0.070 |
+| ff_cold | 300 | 0.0371 | 0.135 | 0.163 | 1.61 | 0.076 |
+
+The limits are 0.5 dB (3 sigma), 3 mV and 1.5 mV. The nominal runs give the model against the transistors
+within 0.0003 dB and a drift of -13.74 dB at worst (ss_hot and ss_cold). The run failed on 8 samples at tt
+(41 to 48): they ran past the bench's 15 minutes while CI ran beside them at a higher priority, and the run's
+verdict is SIGNOFF FAIL. Those eight were run again alone with the same seeds (`signoff sim`, 48 samples at
+tt), all met, and the tt line includes them. ss_hot and ss_cold differ only in temperature, and each sample
+replays at all three temperatures with the same seed, so their losses are the same runs'.
+
 ## Open items
 
 Every row of the specification is met. These are still open, from the pending list:
 
-- `make model-sweep`, the model over 300 samples at every corner, has not run (about 36 CPU-hours). The
-  sign-off runs 30 samples at tt and the nominal runs at the four corners.
+- The last `make model-sweep` ended SIGNOFF FAIL on eight time-outs at tt, caused by CI running beside it;
+  those samples, run again alone, meet every limit, but a whole clean run (about three hours on 8 cores) has
+  not been repeated.
 - Three design budgets of the review are missed while the rows they serve are met: the array's loss at code 15 at
   ss_hot (444 ohm against 500 ohm), the gain at ss_hot (7.2 dB against a 9 dB target) and the swing during
   calibration at ss_hot (0.22 to 0.29 V against a 0.3 V floor).

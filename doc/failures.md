@@ -187,3 +187,10 @@ the start of the evaluation: a copy of ta_cmp with its drains held a quarter of 
 and its latch nodes at dvdd, the pair saturated, and the input noise weighted by the integrator's response
 over the time the drains take to fall by that threshold (0.12 ns). The estimate is 295 uV rms at tt
 (b4fedef).
+
+## Model sweep samples timed out beside CI
+
+`make model-sweep` on b4fedef ran at low priority while CI ran on the same 8 cores. Eight samples at tt (41 to
+48) started in CI's busiest minutes, got little processor time and ran past the bench's 15 minutes, so the
+sweep's three mismatch rows had no value and the run ended SIGNOFF FAIL. Run again alone with the same seeds,
+each took about a minute and met every limit. Long runs outside CI are started only on an idle machine.
