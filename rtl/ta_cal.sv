@@ -21,6 +21,7 @@ module ta_cal (
     logic [3:0] code_search;
     logic [2:0] phase;
     logic [3:0] lo, hi;
+    logic       decision;
 
     logic [3:0] start_code;
     logic [4:0] sum;
@@ -65,6 +66,16 @@ module ta_cal (
             probe_a = mid - step;
             probe_b = mid + step;
         end
+    end
+
+    // Near a tie the comparator can still be deciding at the edge that samples cmp, so cmp enters this one
+    // flop only and the search acts on the flop a clock later. The comparator latch keeps its decision after
+    // cmp_clk falls, which is the edge that matters here.
+    always_ff @(posedge clk or negedge enable_sync) begin
+        if (!enable_sync)
+            decision <= 1'b0;
+        else
+            decision <= cmp;
     end
 
     // search, restarted by a new band
@@ -116,21 +127,20 @@ module ta_cal (
                     selb_window <= 1'b0;
                     cmp_window  <= 1'b1;
                 end
-                // the comparator latch keeps its decision after cmp_clk falls
+                3'd5: cmp_window <= 1'b0;
                 default: begin
-                    cmp_window <= 1'b0;
                     if (last) begin
-                        code_search <= cmp ? lo : hi;
+                        code_search <= decision ? lo : hi;
                         done    <= 1'b1;
                         running <= 1'b0;
-                    end else if (cmp) begin
+                    end else if (decision) begin
                         hi <= mid;
                     end else begin
                         lo <= mid;
                     end
                 end
             endcase
-            phase <= (phase == 3'd5) ? 3'd0 : phase + 3'd1;
+            phase <= (phase == 3'd6) ? 3'd0 : phase + 3'd1;
         end
     end
 

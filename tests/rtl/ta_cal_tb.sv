@@ -3,12 +3,13 @@
 module ta_cal_tb;
 
     localparam real    PERIOD         = 20.0;
-    localparam integer DONE_CLOCKS    = 32;
-    localparam integer RESTART_CLOCKS = 33;
+    localparam integer DONE_CLOCKS    = 37;
+    localparam integer RESTART_CLOCKS = 38;
     localparam integer COMPARE_LIMIT  = 5;
     localparam real    STOP_TIME      = 300.0;
 
     localparam integer MODEL = 0, STUCK_LOW = 1, STUCK_HIGH = 2, NOISE = 3;
+    localparam integer DRAWS = 100;
 
     reg        clk = 1'b0;
     reg        clock_on = 1'b1;
@@ -29,6 +30,39 @@ module ta_cal_tb;
         .det_sela (det_sela),
         .det_selb (det_selb),
         .cmp_clk  (cmp_clk)
+    );
+
+    // shadow copies that see cmp at 0 and at 1 while the bench holds it unknown
+    reg  meta_window = 1'b0;
+    wire cmp_low  = meta_window ? 1'b0 : cmp;
+    wire cmp_high = meta_window ? 1'b1 : cmp;
+    wire [3:0] low_code, high_code;
+    wire [4:0] low_controls, high_controls;
+
+    ta_cal low_copy (
+        .clk      (clk),
+        .cal_en   (cal_en),
+        .band     (band),
+        .cmp      (cmp_low),
+        .code     (low_code),
+        .done     (low_controls[4]),
+        .det_rst  (low_controls[3]),
+        .det_sela (low_controls[2]),
+        .det_selb (low_controls[1]),
+        .cmp_clk  (low_controls[0])
+    );
+
+    ta_cal high_copy (
+        .clk      (clk),
+        .cal_en   (cal_en),
+        .band     (band),
+        .cmp      (cmp_high),
+        .code     (high_code),
+        .done     (high_controls[4]),
+        .det_rst  (high_controls[3]),
+        .det_sela (high_controls[2]),
+        .det_selb (high_controls[1]),
+        .cmp_clk  (high_controls[0])
     );
 
     always begin
@@ -171,11 +205,56 @@ module ta_cal_tb;
             fail("code moved while a hold tracks");
     end
 
+    // A register bit sampled the unknown cmp when the two shadow copies disagree on it, or when it is unknown
+    // itself. Each such bit settles to a random level of its own, deposited by a force and release.
+    integer meta_seed = 1, settled_bits = 0;
+    reg [7:0] state;
+
+    task settle(inout reg [7:0] value, input reg [7:0] if_low, input reg [7:0] if_high);
+        integer i;
+        begin
+            for (i = 0; i < 8; i = i + 1) begin
+                if (value[i] !== 1'b0 && value[i] !== 1'b1 || if_low[i] !== if_high[i]) begin
+                    value[i] = $dist_uniform(meta_seed, 0, 1);
+                    settled_bits = settled_bits + 1;
+                end
+            end
+        end
+    endtask
+
+    `define SETTLE(name) \
+        state = dut.name; \
+        settle(state, low_copy.name, high_copy.name); \
+        force dut.name = state; \
+        release dut.name;
+
+    // define NO_DECISION_FLOP to run the bench on logic that samples cmp in the search registers
+    task settle_state;
+        begin
+`ifndef NO_DECISION_FLOP
+            `SETTLE(decision)
+`endif
+            `SETTLE(lo)
+            `SETTLE(hi)
+            `SETTLE(code_search)
+            `SETTLE(phase)
+            `SETTLE(done)
+            `SETTLE(running)
+            `SETTLE(armed)
+            `SETTLE(band_run)
+            `SETTLE(rst_window)
+            `SETTLE(sela_window)
+            `SETTLE(selb_window)
+            `SETTLE(cmp_window)
+        end
+    endtask
+
     // comparator with offset, its latch holding between decisions
     integer compares = 0;
     integer mode = MODEL;
     real    offset = 0.0;
     integer seed = 1;
+    integer meta_compare = 0, meta_a, meta_b;
 
     always @(posedge cmp_clk) begin
         cmp_rose = $realtime;
@@ -189,12 +268,25 @@ module ta_cal_tb;
             code_b - code_a != 2 * probe_step((code_a + code_b) / 2))
             fail("probe pair");
         #1.999;
-        case (mode)
-            STUCK_LOW:  cmp = 1'b0;
-            STUCK_HIGH: cmp = 1'b1;
-            NOISE:      cmp = $random(seed);
-            default:    cmp = hold_a + offset > hold_b;
-        endcase
+        if (compares == meta_compare) begin
+            meta_a = code_a;
+            meta_b = code_b;
+            cmp = 1'bx;
+            meta_window = 1'b1;
+            @(negedge cmp_clk);
+            #0.1;
+            settle_state;
+            meta_window = 1'b0;
+            #1.9;
+            cmp = $dist_uniform(meta_seed, 0, 1);
+        end else begin
+            case (mode)
+                STUCK_LOW:  cmp = 1'b0;
+                STUCK_HIGH: cmp = 1'b1;
+                NOISE:      cmp = $random(seed);
+                default:    cmp = hold_a + offset > hold_b;
+            endcase
+        end
     end
 
     // case steps
@@ -318,6 +410,85 @@ module ta_cal_tb;
         nearest = clamp($rtoi($floor(p + 0.5)));
     endfunction
 
+    // end of an ideal search whose comparison n gives the answer stated
+    function integer search_end(input integer b, input integer n, input integer answer);
+        integer low, high, middle, probe_low, probe_high, count, decision;
+        begin
+            low = 0;
+            high = 15;
+            count = 0;
+            search_end = -1;
+            while (search_end < 0) begin
+                count = count + 1;
+                middle = (low + high) / 2;
+                if (high - low == 1) begin
+                    probe_low = low;
+                    probe_high = high;
+                end else begin
+                    probe_low = middle - probe_step(middle);
+                    probe_high = middle + probe_step(middle);
+                end
+                decision = count == n ? answer : swing(b, probe_low) + offset > swing(b, probe_high);
+                if (high - low == 1)
+                    search_end = decision ? low : high;
+                else if (decision)
+                    high = middle;
+                else
+                    low = middle;
+            end
+        end
+    endfunction
+
+    // Metastable comparator, as clock-domain-crossing benches model it. cmp is unknown from its answer time
+    // across the edge where cmp_clk falls, then every register bit that sampled it settles at random, each on
+    // its own, and the comparator's late answer is random too. Not modelled: a flop still unresolved at the
+    // next edge (its settling time is taken as under one clock), the analog level in between, and the
+    // probability of either.
+    integer meta_ends_high, meta_ends_low, meta_other, meta_unknown, meta_failed;
+
+    task metastable(input integer n, input real position);
+        integer draw, draw_band, when_high, when_low;
+        string  ends;
+        begin
+            meta_ends_high = 0;
+            meta_ends_low = 0;
+            meta_other = 0;
+            meta_unknown = 0;
+            meta_failed = 0;
+            settled_bits = 0;
+            meta_seed = 1000 * n;
+            for (draw = 0; draw < DRAWS; draw = draw + 1) begin
+                draw_band = draw % 4;
+                peak[draw_band] = position;
+                idle(draw_band);
+                meta_compare = n;
+                start;
+                finish(DONE_CLOCKS, COMPARE_LIMIT);
+                meta_compare = 0;
+                when_high = search_end(draw_band, n, 1);
+                when_low = search_end(draw_band, n, 0);
+                if (reason == "" && got == when_high)
+                    meta_ends_high = meta_ends_high + 1;
+                else if (reason == "" && got == when_low)
+                    meta_ends_low = meta_ends_low + 1;
+                else if (reason == "")
+                    meta_other = meta_other + 1;
+                else if (reason == "unknown code" || reason == "unknown output")
+                    meta_unknown = meta_unknown + 1;
+                else
+                    meta_failed = meta_failed + 1;
+                expect_code(when_high, when_low);
+                outcome($sformatf("band %0d metastable comparison %0d draw %0d", draw_band, n, draw), reason);
+            end
+            if (when_high == when_low)
+                ends = $sformatf("%0d end on %0d", meta_ends_high, when_high);
+            else
+                ends = $sformatf("%0d end on %0d, %0d on %0d", meta_ends_high, when_high, meta_ends_low, when_low);
+            $display("metastable: comparison %0d of codes %0d and %0d, peak %0.2f, %0d draws: %0s, %0d on another code, %0d unknown, %0d other failures, %0d bits settled",
+                     n, meta_a, meta_b, position, DRAWS, ends, meta_other, meta_unknown, meta_failed, settled_bits);
+        end
+    endtask
+
     integer b, i, k, s, n, want, other, first, second, sign, level;
     real    duration;
 
@@ -426,7 +597,7 @@ module ta_cal_tb;
         for (first = 0; first < 4; first = first + 1) begin
             for (second = 0; second < 4; second = second + 1) begin
                 if (second != first) begin
-                    for (k = 0; k <= 33; k = k + 1) begin
+                    for (k = 0; k <= DONE_CLOCKS + 1; k = k + 1) begin
                         idle(first);
                         start;
                         repeat (k) @(posedge clk);
@@ -441,7 +612,7 @@ module ta_cal_tb;
         end
 
         // band pins passing a third value across one edge, as with skewed bits
-        for (k = 0; k <= 33; k = k + 1) begin
+        for (k = 0; k <= DONE_CLOCKS + 1; k = k + 1) begin
             idle(1);
             start;
             repeat (k) @(posedge clk);
@@ -457,7 +628,7 @@ module ta_cal_tb;
         // cal_en dropped at every clock of a calibration and raised again
         for (n = 0; n < 3; n = n + 1) begin
             duration = n == 0 ? 1.0 : n * PERIOD;
-            for (k = 0; k <= 34; k = k + 1) begin
+            for (k = 0; k <= DONE_CLOCKS + 2; k = k + 1) begin
                 b = (k + n) % 4;
                 idle(b);
                 start;
@@ -479,7 +650,7 @@ module ta_cal_tb;
 
         // clock stopped at every clock of a calibration, high and low, then restarted
         for (level = 1; level >= 0; level = level - 1) begin
-            for (k = 0; k <= 34; k = k + 1) begin
+            for (k = 0; k <= DONE_CLOCKS + 2; k = k + 1) begin
                 b = k % 4;
                 idle(b);
                 start;
@@ -505,7 +676,7 @@ module ta_cal_tb;
         end
 
         // cal_en dropped and raised while the clock is stopped
-        for (k = 0; k <= 34; k = k + 1) begin
+        for (k = 0; k <= DONE_CLOCKS + 2; k = k + 1) begin
             b = (k + 1) % 4;
             idle(b);
             start;
@@ -530,6 +701,10 @@ module ta_cal_tb;
             expect_code(nearest(peak[b]), nearest(peak[b]));
             outcome($sformatf("band %0d cal_en cycled with the clock stopped after %0d clocks", b, k), reason);
         end
+
+        // metastable decision in the last comparison, of codes 7 and 8, and in a middle one, of 7 and 11
+        metastable(5, 7.5);
+        metastable(3, 9.0);
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;
