@@ -13,6 +13,9 @@ TIMEOUT = 600
 
 LOOP_SUMMARY = re.compile(r"(\d+) passed, (\d+) failed")
 RESET_SUMMARY = re.compile(r"reset: (\d+) samples, (\d+) unknown, (\d+) failed")
+METASTABLE = re.compile(r"metastable: comparison \d+ of codes \d+ and \d+, peak [0-9.]+, (\d+) draws: "
+                        r"(\d+) end on \d+(?:, (\d+) on \d+)?, (\d+) on another code, (\d+) unknown, "
+                        r"(\d+) other failures, \d+ bits settled")
 
 
 class BenchError(Exception):
@@ -42,6 +45,21 @@ def parse_loop(text, listed):
         raise BenchError("loop bench: no cases")
     unlisted = [line for line in misses if line not in listed]
     return fails + unlisted, passed + len(misses), misses
+
+
+def parse_metastable(text):
+    """Returns the count lines of the loop bench's metastable cases, whose outcomes must add up to the draws."""
+    lines = [line for line in text.splitlines() if line.startswith("metastable:")]
+    if not lines:
+        raise BenchError("loop bench: no metastable counts")
+    for line in lines:
+        match = METASTABLE.fullmatch(line)
+        if not match:
+            raise BenchError(f"loop bench: unreadable metastable counts: {line}")
+        draws, *outcomes = [int(value or 0) for value in match.groups()]
+        if draws == 0 or sum(outcomes) != draws:
+            raise BenchError(f"loop bench: metastable outcomes do not add up to the draws: {line}")
+    return lines
 
 
 def parse_reset(text):
@@ -79,7 +97,9 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     try:
         listed = read_misses(MISSES)
-        failing, cases, misses = parse_loop(simulate(LOOP_BENCH, work), listed)
+        loop = simulate(LOOP_BENCH, work)
+        failing, cases, misses = parse_loop(loop, listed)
+        metastable = parse_metastable(loop)
         unknowns, reset_fails, samples = parse_reset(simulate(RESET_BENCH, work))
     except (BenchError, OSError) as error:
         sys.exit(f"logic: {error}")
@@ -89,6 +109,8 @@ def main():
     for line in sorted(listed - set(misses)):
         print(f"listed but not seen: {line}")
     print(f"loop bench: {cases} cases, {sum(line in listed for line in misses)} listed misses")
+    for line in metastable:
+        print(line)
     print(f"reset test: {samples} samples")
     print(f"failures = {len(failing) + len(reset_fails)}")
     print(f"unknown_outputs = {len(unknowns)}")

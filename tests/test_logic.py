@@ -51,3 +51,19 @@ def test_reset_log_rejects(name):
 def test_missing_misses_file():
     with pytest.raises(OSError):
         logic.read_misses(CASES / "missing.txt")
+
+
+def test_metastable_counts():
+    text = read("logic_loop_metastable.log")
+    failing, cases, misses = logic.parse_loop(text, set())
+    assert failing == ["miss: band 2 metastable comparison 5 draw 2: got 14 want 7"]
+    assert cases == 8
+    lines = logic.parse_metastable(text)
+    assert len(lines) == 2
+    assert lines[0].startswith("metastable: comparison 5 of codes 7 and 8")
+
+
+@pytest.mark.parametrize("name", ["logic_loop.log", "logic_loop_metastable_short.log"])
+def test_metastable_counts_reject(name):
+    with pytest.raises(logic.BenchError):
+        logic.parse_metastable(read(name))

@@ -205,8 +205,9 @@ module ta_cal_tb;
             fail("code moved while a hold tracks");
     end
 
-    // A register bit sampled the unknown cmp when the two shadow copies disagree on it, or when it is unknown
-    // itself. Each such bit settles to a random level of its own, deposited by a force and release.
+    // A register bit sampled the unknown cmp when the shadow copies disagree on it or when it is unknown itself.
+    // The copies are needed because Icarus takes if (cmp) as false while cmp is unknown, which hides such bits.
+    // Each of them settles to a random level of its own, deposited by a force and release.
     integer meta_seed = 1, settled_bits = 0;
     reg [7:0] state;
 
@@ -439,11 +440,11 @@ module ta_cal_tb;
         end
     endfunction
 
-    // Metastable comparator, as clock-domain-crossing benches model it. cmp is unknown from its answer time
-    // across the edge where cmp_clk falls, then every register bit that sampled it settles at random, each on
-    // its own, and the comparator's late answer is random too. Not modelled: a flop still unresolved at the
-    // next edge (its settling time is taken as under one clock), the analog level in between, and the
-    // probability of either.
+    // Metastable comparator, modelled as clock-domain-crossing benches do. cmp is unknown from its answer time
+    // until after the edge where cmp_clk falls, then every register bit that sampled it settles at random,
+    // each on its own, and the comparator's late answer is random too. Not modelled are a flop still
+    // unresolved at the next edge (settling is taken as shorter than one clock), an intermediate level that
+    // two gates read differently, and how often a tie this close occurs.
     integer meta_ends_high, meta_ends_low, meta_other, meta_unknown, meta_failed;
 
     task metastable(input integer n, input real position);

@@ -9,6 +9,8 @@ Inputs that the project's tests read.
 | wrdata_empty.txt, wrdata_header_only.txt, wrdata_no_header.txt, wrdata_short_row.txt, wrdata_garbled.txt | typed in: files the reader must refuse |
 | ta_cal_misses.txt | listed misses of the logic's loop bench, one line each as the bench prints it; empty while it has none |
 | logic_loop.log, logic_reset.log | typed in: logs of the logic's benches with a known count |
+| logic_loop_metastable.log | typed in: a loop bench log with the metastable cases' count lines |
+| logic_loop_metastable_short.log | typed in: metastable counts that do not add up to the draws, which the logic bench must refuse |
 | logic_empty.log, logic_loop_unfinished.log, logic_loop_miscounted.log, logic_loop_twice.log, logic_reset_garbled.log | typed in: logs that the logic bench must refuse |
 | flow_corners.rpt | cut from the flow's reports/sky130hd/ta_cal/base/6_corners.rpt (`make flow`): the worst path of each group at each corner |
 | flow_final.sdc | written by the flow as results/sky130hd/ta_cal/base/6_final.sdc (`make flow`) |
