@@ -43,7 +43,9 @@ array's bus and the drain under drive (DR22, DR24) are run now, and the loop's l
        samples at tt); see Crossing runs. ``model`` over 30 samples at tt replays all four bands at -40, 27
        and 105 C with each sample's own offsets: 3 sigma loss 0.097 dB (CI, 4a5f735). ``make model-sweep``
        over 300 samples a corner gives 0.153 dB at ss_hot, where the swing is lowest (b4fedef; see the
-       datasheet). The floor itself stays open (budget_tone_swing).
+       datasheet). The floor itself stays open (budget_tone_swing): a tone of 0.30 V per side gives 0.300 to
+       0.344 V at ss_hot and 0.447 to 0.471 V at ff_cold with the same codes (``cal`` at both corners in every
+       band on a scratch copy of cae7d5f), so no one tone keeps every corner inside 0.3 to 0.45 V.
    * - DR3
      - A model with one lumped parasitic capacitance misses the 2 dB agreement row near an S22 null.
      - Blocks a binding row

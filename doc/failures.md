@@ -56,6 +56,13 @@ raised instead (96 common-source fingers, the first entry above). The swing is n
 to 0.43 V over the corners (sign-off run of commit 11a43d0). Bands 0 and 1 at ss_hot, at 0.25 and 0.28 V, stay
 under the floor and are listed as open.
 
+A larger tone was tried last. At 0.30 V per side `cal` gave 0.300 to 0.344 V at ss_hot, on the floor, and 0.447 to
+0.471 V at ff_cold, where bands 1 to 3 pass the 0.45 V top of the review's window (all bands at both corners, a
+scratch copy of cae7d5f with the tone changed). The codes were those of the 0.25 V tone in all eight runs. The
+swing over the corners spans a ratio of 1.57 at any one tone (0.25 to 0.39 V in CI of bc804fd), wider than the
+window's 1.5: the gain at the start code falls by 3.9 dB from ff_cold band 3 to ss_hot band 0. The tone stays at 0.25 V, and the floor
+stays open with its loss met at ss_hot.
+
 ## Calibration run stopped with a timestep too small in band 1
 
 The `cal` runs of band 1 stopped at 255 to 315 ns at tt, ss_cold and ss_hot with "timestep too small", at
