@@ -24,7 +24,8 @@ array's bus and the drain under drive (DR22, DR24) are run now, and the loop's l
        and it can never leave code 15.
      - Blocks a binding row
      - Window bisection over the whole array with symmetric probes k - d and k + d, d = min(2, k, 15 - k),
-       and a last comparison of the two remaining codes. Five comparisons at most, 32 clocks.
+       and a last comparison of the two remaining codes. Five comparisons at most, 37 clocks with the
+       decision registered (DR23).
      - Now: the ``logic`` bench (``make test-logic``) sweeps a modelled peak from -1 to 16 in 0.05 code steps
        in every band and expects the nearest code. ``cal`` in every band at every corner in CI; band 3 at
        ss_hot ends on code 0, the best code, with S22 of -13.74 dB (extracted, 25750a9).
@@ -259,8 +260,15 @@ array's bus and the drain under drive (DR22, DR24) are run now, and the loop's l
        StrongARM's decision time has no bound, so a late decision between codes 7 and 8 can leave any code.
      - Blocks the calibration rows in the field, at a low rate
      - Register the decision in one flop and let the search act on it a clock later (37 clocks, 740 ns).
-     - Later: the logic bench's case of a comparator answering inside the sampling window, and ``cal`` at
-       every corner after the change, wait for the repair of the loop.
+     - Now: the logic bench (``make test-logic``, 0a4bcfc) drives cmp unknown across the sampling edge and
+       settles every register bit that sampled it, or that differs between two shadow copies of the logic fed
+       0 and 1, to its own random level, 100 draws from a fixed seed. On the registered logic the last
+       comparison of codes 7 and 8 ends on 7 in 61 draws and on 8 in 39, and a middle comparison (7 against 11)
+       ends on 9 in all 100. On the logic before the change the last comparison ends on a third code in 94 of
+       100 draws, and the middle one fails in 87 (52 never raise done, 35 finish late). The bench models a
+       flop that settles within the clock, not one still unsettled at the next edge. The flow times the new
+       flop (``make flow``, 7b05dff): 0 violations, setup slack 2.457 ns (slow, cmp to the flop, 0.937 ns
+       before), hold slack 0.169 ns (fast), 35 flops. ``cal`` at every corner in CI (see Results).
    * - DR24
      - Near the published OP1dB the thin common-source drain passed the 1.95 V to which the kit's models of the
        1.8 V device hold (SkyWater PDK, Device details, 1.8V NMOS FET). At 6 dBm out and 2.4 GHz it peaked at

@@ -47,10 +47,11 @@ passives) and ff_cold (3.6 V, -40 C, low passives).
 While cal_en is low the logic is held in reset, done is low and the code is the band's start code (12, 7, 3 and
 0 for bands 0 to 3), with or without a clock. When cal_en rises, its release passes two synchroniser flops, and
 the loop bisects the array: it holds the output amplitude at two probe codes, compares them, and keeps the half
-that holds the larger. Five comparisons of six clocks each give done at most 32 clocks (640 ns) after cal_en
-rises, and the code then stays fixed until cal_en falls or the band pins change. A band change while cal_en is
+that holds the larger. The comparator's decision passes one flop before the search acts on it, a clock later,
+so a decision still settling at the sampling edge (near a tie) leaves one of the two compared codes and never a
+third. Five comparisons of seven clocks each give done at most 37 clocks (740 ns) after cal_en rises, and the code then stays fixed until cal_en falls or the band pins change. A band change while cal_en is
 high restarts the calibration; the previous code and done stay on the pins for up to three clocks before the
-restart. With no tone at the input the loop still finishes in 32 clocks, at code 0 or code 15.
+restart. With no tone at the input the loop still finishes in 37 clocks, at code 0 or code 15.
 
 ## Results
 
