@@ -11,8 +11,14 @@ SIM := signoff sim $(CONFIG)
 
 .PHONY: all build netlists rtl layout flow test test-python test-logic signoff amp-rfb capbank-ac capbank-settle bias-loop cmp-decision crossings ratings model-sweep datasheet touchstone plots bus clean
 
+BANDS := 0 1 2 3
+
+# a run for each band into its own folder, whose figures are printed as it ends
 all: build
-	$(SIM) cal --corner tt --at band=0,1,2,3
+	@mkdir -p build/cal
+	printf '%s\n' $(BANDS) | xargs -P $(CORES) -I {} bash -c \
+	  '$(SIM) cal --corner tt --at band={} --out build/cal/band_{} > build/cal/band_{}.log 2>&1; \
+	  status=$$?; cat build/cal/band_{}.log; exit $$status'
 
 build: netlists rtl layout
 

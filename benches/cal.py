@@ -1,6 +1,7 @@
 """Calibration of the whole circuit in one band, then S-parameters at the chosen code and at every code."""
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -12,16 +13,21 @@ sys.path.insert(0, str(ROOT))
 from taitune import decks, measure, ngspice  # noqa: E402
 
 CLOCK_PERIOD = 20e-9
-ENABLE_AT = 40e-9
+ENABLE_AT = 20e-9
 STOP_AT = 1100e-9
-AFTER_DONE = 60e-9
+AFTER_DONE = 30e-9
 # open-circuit peak of each 50 ohm source, for 0.3 to 0.45 V peak per side at the output
 TONE = 0.25
+# steps per RF period, trapezoidal and gear
+TRAPEZOIDAL_STEPS = 24
+GEAR_STEPS = 48
+# a trapezoidal run takes about a minute alone, so one still running after five has stalled
+TRAPEZOIDAL_MINUTES = 5
 
 
-def transient(band, header, netlist, top, dvdd):
+def transient(band, header, netlist, top, dvdd, gear=False):
     frequency = decks.centre(band)
-    step = decks.time_step(frequency)
+    step = decks.time_step(frequency, GEAR_STEPS if gear else TRAPEZOIDAL_STEPS)
     return f"""* taitune calibration, band {band}
 {decks.includes(header, netlist, ROOT, top)}
 xchip rf_inp rf_inn rf_outp rf_outn ibias clk cal_en band0 band1 code0 code1 code2 code3 done avdd dvdd 0 taitune
@@ -39,8 +45,7 @@ ccode2 code2 0 10f
 ccode3 code3 0 10f
 cdone done 0 10f
 
-* gear integration: the trapezoidal rule stalled at a clock edge on the extracted core (design failures)
-.option method=gear
+.option {"method=gear " if gear else ""}klu
 .save v(rf_outp) v(rf_outn) v(done) v(cal_en) v(code0) v(code1) v(code2) v(code3)
 .control
 set wr_singlescale
@@ -95,7 +100,13 @@ def code_sweep(folder):
 
 def calibrate(band, header, netlist, top, dvdd, folder):
     """Run the calibration transient: its waveform, the time cal_en rose and the code at the end."""
-    ngspice.run(transient(band, header, netlist, top, dvdd), folder, "cal_tran")
+    netlist = ngspice.merged(netlist, header, folder)
+    try:
+        ngspice.run(transient(band, header, netlist, top, dvdd), folder, "cal_tran", TRAPEZOIDAL_MINUTES)
+    except (ngspice.SimulationError, subprocess.TimeoutExpired):
+        # the trapezoidal rule once stalled at a clock edge of the extracted core (design failures), so such a
+        # run is repeated with gear, which passed there, at twice the steps for the same figures
+        ngspice.run(transient(band, header, netlist, top, dvdd, gear=True), folder, "cal_tran_gear")
     wave = measure.read_wrdata(folder / "cal_tran.txt")
     enabled = measure.rising_edge(wave["time"], wave["v(cal_en)"], dvdd / 2, 0)
     code = sum(int(wave[f"v(code{bit})"][-1] > dvdd / 2) << bit for bit in range(4))
@@ -121,7 +132,7 @@ def main():
         return 0
     after = measure.tone(time, wave["v(rf_outp)"] - wave["v(rf_outn)"], frequency, done + 10e-9, time[-1])
 
-    ngspice.run(sweep(band, header, netlist, top, dvdd), folder, "cal_sp")
+    ngspice.run(sweep(band, header, ngspice.merged(netlist, header, folder), top, dvdd), folder, "cal_sp")
     gains, s22 = code_sweep(folder)
     best = int(np.argmax(gains))
 

@@ -42,6 +42,7 @@ destroy all""")
 {decks.includes(header, netlist, ROOT, top)}
 .param code={code} amplitude={SMALL}
 {decks.core()}{decks.supplies(BIAS_UA)}{decks.band_pins(band, dvdd)}{decks.tone("{amplitude}", frequency)}
+.option klu
 .save {vectors}
 .control
 set wr_singlescale
@@ -95,6 +96,7 @@ def main():
     top = ngspice.top_level(folder, ROOT)
 
     drain_vectors = drains(netlist, top)
+    netlist = ngspice.merged(netlist, header, folder)
     code, small_gain, amplitudes = drive_ladder(header, netlist, top, dvdd, folder, "comp", STEPS_DB)
     vectors = " ".join(["v(rf_outp) v(rf_outn)", *drain_vectors])
     ngspice.run(transients(header, netlist, top, dvdd, code, amplitudes, "large", vectors=vectors), folder, "comp_large")

@@ -30,6 +30,8 @@ ccode2 code2 0 10f
 ccode3 code3 0 10f
 cdone done 0 10f
 
+.option klu
+.save i(vavdd) i(vdvdd)
 .control
 tran 24.7p 400n 0 24.7p
 meas tran iavdd avg i(vavdd) from=100n to=400n

@@ -23,6 +23,7 @@ ccode2 code2 0 10f
 ccode3 code3 0 10f
 cdone done 0 10f
 
+.option klu
 .save i(vavdd) i(vdvdd)
 .control
 set wr_singlescale

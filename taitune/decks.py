@@ -7,14 +7,14 @@ def centre(band):
     return 1.8e9 + 0.2e9 * band
 
 
-def time_step(frequency):
-    """Largest transient step: a little under a forty-eighth of the RF period.
+def time_step(frequency, steps=48):
+    """Largest transient step: a little under the RF period divided by steps.
 
     A step that divides the 20 ns clock period (2.0 GHz at a fortieth gives exactly 12.5 ps) lands on the clock's
     breakpoints, where ngspice can stop with a timestep too small, so the step is shortened by an odd factor. On
-    the extracted core at ss_cold in band 3 a fortieth (10.2 ps) made the transient step collapse from the start,
+    the extracted core at ss_cold in band 3 a fortieth (10.2 ps) made the trapezoidal step collapse from the start,
     and a forty-eighth (8.5 ps) does not."""
-    return 1 / frequency / 48 / 1.0173
+    return 1 / frequency / steps / 1.0173
 
 
 def supplies(ibias_ua=100):

@@ -9,6 +9,9 @@ FATAL = re.compile(r"^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) ab
                    r"too (few|many) parameters for subcircuit|undefined parameter", re.IGNORECASE)
 
 
+MISMATCH_OFF = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", re.MULTILINE | re.IGNORECASE)
+
+
 class SimulationError(RuntimeError):
     pass
 
@@ -45,4 +48,38 @@ def top_level(folder, root):
     text = text.replace("$ROOT/build/ta_cal.vvp", "./ta_cal.vvp")
     path = folder / "taitune.spice"
     path.write_text(text)
+    return path
+
+
+def merged(netlist, header, folder):
+    """A copy of netlist in folder with each set of identical kit devices in parallel merged into one with m.
+
+    Devices with every pin on one node are left out. Magic extracts every block of fingers as a device of its own,
+    and the array switches alone are 120 devices on 4 pairs of nets. Merging is exact only without mismatch, where
+    no copy draws its own deviation, so the netlist is returned as it is unless the header turns mismatch off."""
+    netlist = Path(netlist)
+    if not MISMATCH_OFF.search(Path(header).read_text()):
+        return netlist
+    lines, groups = [], {}
+    for line in netlist.read_text().replace("\n+", " ").splitlines():
+        words = line.split()
+        keyword = words[0].lower() if words else ""
+        if keyword in (".subckt", ".ends", ".end"):
+            lines += [first + f" m={count}" * (count > 1) for first, count in groups.values()]
+            groups = {}
+        models = [index for index, word in enumerate(words) if word.lower().startswith("sky130_fd_pr__")]
+        if keyword.startswith("x") and models:
+            pins = words[1:models[0]]
+            if len(set(pins)) == 1:
+                continue
+            # schematic devices carry their own m and mult, and are kept as drawn
+            if not any(word.lower().startswith(("m=", "mult=")) for word in words):
+                key = " ".join(words[1:])
+                first, count = groups.get(key, (line, 0))
+                groups[key] = (first, count + 1)
+                continue
+        lines.append(line)
+    lines += [first + f" m={count}" * (count > 1) for first, count in groups.values()]
+    path = Path(folder) / f"{netlist.stem}.merged.spice"
+    path.write_text("\n".join(lines) + "\n")
     return path
