@@ -38,7 +38,6 @@ vp4 p4 0 dc 0 ac 1 portnum 4 z0 50
 cblk3 rf_outp p3 1u
 cblk4 rf_outn p4 1u
 
-.option klu
 .control
 set wr_singlescale
 set wr_vecnames
