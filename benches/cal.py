@@ -18,7 +18,7 @@ STOP_AT = 1100e-9
 AFTER_DONE = 30e-9
 # open-circuit peak of each 50 ohm source, for 0.3 to 0.45 V peak per side at the output
 TONE = 0.25
-# steps per RF period, trapezoidal and gear
+# steps per RF period; gear damps the tone, and needs twice the steps for the same swing
 TRAPEZOIDAL_STEPS = 24
 GEAR_STEPS = 48
 # a trapezoidal run takes about a minute alone, so one still running after five has stalled
@@ -104,8 +104,8 @@ def calibrate(band, header, netlist, top, dvdd, folder):
     try:
         ngspice.run(transient(band, header, netlist, top, dvdd), folder, "cal_tran", TRAPEZOIDAL_MINUTES)
     except (ngspice.SimulationError, subprocess.TimeoutExpired):
-        # the trapezoidal rule once stalled at a clock edge of the extracted core (design failures), so such a
-        # run is repeated with gear, which passed there, at twice the steps for the same figures
+        # the trapezoidal rule stalled at clock edges at ss_cold before the parallel devices were merged (design
+        # failures), so a run that fails or stalls is repeated with gear, which passed there
         ngspice.run(transient(band, header, netlist, top, dvdd, gear=True), folder, "cal_tran_gear")
     wave = measure.read_wrdata(folder / "cal_tran.txt")
     enabled = measure.rising_edge(wave["time"], wave["v(cal_en)"], dvdd / 2, 0)

@@ -11,9 +11,7 @@ def time_step(frequency, steps=48):
     """Largest transient step: a little under the RF period divided by steps.
 
     A step that divides the 20 ns clock period (2.0 GHz at a fortieth gives exactly 12.5 ps) lands on the clock's
-    breakpoints, where ngspice can stop with a timestep too small, so the step is shortened by an odd factor. On
-    the extracted core at ss_cold in band 3 a fortieth (10.2 ps) made the trapezoidal step collapse from the start,
-    and a forty-eighth (8.5 ps) does not."""
+    breakpoints, where ngspice can stop with a timestep too small, so the step is shortened by an odd factor."""
     return 1 / frequency / steps / 1.0173
 
 
