@@ -114,7 +114,7 @@ bus: build
 ratings: build
 	status=0; signoff run -j $(CORES) characterise/ratings.toml 2>&1 | tee build/ratings.log || status=$$?; exit $$status
 
-# the model over 300 samples at every corner, outside CI
+# the model over 100 samples at every corner, outside CI
 model-sweep: build
 	status=0; signoff run -j $(CORES) characterise/model.toml 2>&1 | tee build/model_sweep.log || status=$$?; exit $$status
 

@@ -40,5 +40,14 @@ let droop_a_mv = (held_a - a_at_clock) * 1000
 let kick_mv = ((a_late - b_late) - (a_at_clock - b_at_clock)) * 1000
 let held_v = b_at_clock
 print offset_mv droop_a_mv kick_mv held_v
+
+* the same with the tone 6.25 MHz off the clock's harmonics, so that A and B open at different RF phases
+alterparam freq=2.00625e9
+reset
+tran 2p 125n 0 12.5p
+meas tran a_off find v(outa) at=109.9n
+meas tran b_off find v(outb) at=109.9n
+let offset_off_mv = (a_off - b_off) * 1000
+print offset_off_mv
 .endc
 .end

@@ -18,6 +18,8 @@ import cal  # noqa: E402
 
 TEMPERATURES = (-40, 27, 105)
 FREQUENCIES = [decks.centre(band) for band in range(4)]
+# every band centre and, 50 MHz apart, the frequencies just above them where cal's transient sees the node
+SWEEP = np.linspace(1.8e9, 2.45e9, 14)
 STATES = [(band, 0) for band in range(4)] + [(0, code) for code in range(1, 16)]
 BOLTZMANN = 1.380649e-23
 # held-level step of the transfer run, per side
@@ -25,6 +27,9 @@ TRANSFER_STEP = 0.02
 # comparator search: the whole span at band 1's level, then a narrow bracket around its offset at the others
 SPAN, STEPS = 0.03, 11
 NEAR, NEAR_STEPS = 0.5e-3, 6
+# a tone off the clock's harmonics, so that holds A and B open at different RF phases
+OFF_CENTRE = 6.25e6
+VSWRS = (1.5, 2.0, 3.0)
 
 
 def header_at(header, temperature, folder):
@@ -49,11 +54,36 @@ def pin_levels(band, code, dvdd):
     return "\n".join(f"alter {source} dc = {level * dvdd:.4g}" for source, level in pins)
 
 
+def loop_view(band, dvdd):
+    """The frequency at which cal's transient sees the node, and the load admittance that it puts on each output.
+
+    Both are read from cal's own deck: its integration method and largest step set the warp, and its output load
+    is seen at the warped frequency like every other reactance.
+    """
+    text = cal.transient(band, "header", "netlist", "top", dvdd)
+    if re.search(r"maxord", text, flags=re.IGNORECASE):
+        raise ngspice.SimulationError("cal sets maxord; the warp is known for second-order Gear only")
+    method = re.search(r"^\.options?\b.*\bmethod\s*=\s*(\w+)", text, flags=re.MULTILINE | re.IGNORECASE)
+    analysis = re.search(r"^tran\s+\S+\s+\S+\s+\S+\s+(\S+)", text, flags=re.MULTILINE)
+    capacitor = re.search(r"^cloadp\s+rf_outp\s+(\S+)\s+(\S+)", text, flags=re.MULTILINE)
+    if not (analysis and capacitor):
+        raise ngspice.SimulationError("cal's deck has no tran with a largest step, or no cloadp at rf_outp")
+    resistor = re.search(rf"^rloadp\s+{re.escape(capacitor.group(1))}\s+0\s+(\S+)", text, flags=re.MULTILINE)
+    if not resistor:
+        raise ngspice.SimulationError("cal's deck has no rloadp behind cloadp")
+    frequency = decks.centre(band)
+    seen = frequency * model.integration_warp(method.group(1).lower() if method else "trap",
+                                              model.spice_number(analysis.group(1)), frequency)
+    load = 1 / (model.spice_number(resistor.group(1))
+                + 1 / (2j * math.pi * seen * model.spice_number(capacitor.group(2))))
+    return seen, load
+
+
 def admittance_deck(header, netlist, top, name, dvdd):
     runs = []
     for band, code in STATES:
         runs.append(f"""{pin_levels(band, code, dvdd)}
-sp lin 4 {FREQUENCIES[0]:.4g} {FREQUENCIES[-1]:.4g}
+sp lin {len(SWEEP)} {SWEEP[0]:.6g} {SWEEP[-1]:.6g}
 wrdata {name}_b{band}_c{code}.txt {decks.PORTS}
 destroy all""")
     body = "\n".join(runs)
@@ -76,20 +106,24 @@ def node_runs(folder, name):
 
 
 def detector_deck(header, netlist, levels):
-    """Held A less held B with the loop's timing: equal tones at each band's swing, then B one step higher.
+    """Held A less held B with the loop's timing: equal tones at each band's swing, at the band centre and off it,
+    then B one step higher.
 
     A 25 ps step reads the same offsets as a 12.5 ps step to within a few microvolts, in half the time. The holds
-    are read just before the comparator's clock, where the run ends.
+    are read just before the comparator's clock would rise, where the run ends, so the comparator's clock stays
+    low and its outputs drive nothing.
     """
-    states = [(band, level, 0.0) for band, level in enumerate(levels)] + [(1, levels[1], TRANSFER_STEP)]
+    states = ([(decks.centre(band), level, 0.0) for band, level in enumerate(levels)]
+              + [(decks.centre(band) + OFF_CENTRE, level, 0.0) for band, level in enumerate(levels)]
+              + [(decks.centre(1), levels[1], TRANSFER_STEP)])
     runs = []
-    for index, (band, level, step) in enumerate(states):
-        runs.append(f"""alter vfreq dc = {decks.centre(band) / 1e9:.6g}
+    for index, (frequency, level, step) in enumerate(states):
+        runs.append(f"""alter vfreq dc = {frequency / 1e9:.9g}
 alter vamp dc = {level:.5g}
 alter vsize dc = {step:.5g}
-tran 2p 90n 0 25p
-meas tran a_at_clock find v(outa) at=89.9n
-meas tran b_at_clock find v(outb) at=89.9n
+tran 2p 81n 0 25p
+meas tran a_at_clock find v(outa) at=80.9n
+meas tran b_at_clock find v(outb) at=80.9n
 let difference = (a_at_clock - b_at_clock) * 1e6
 echo "held {index} $&b_at_clock $&difference"
 destroy all""")
@@ -102,31 +136,30 @@ vdvdd dvdd 0 {{dvdd}}
 iibias avdd ibias 100u
 xbias ibias vgb vcas vbdet vndet avdd 0 ta_bias
 
-* tone in GHz and V per side, and a step of its size at 45 ns
+* tone in GHz and V per side, and a step of its size at 36 ns
+* the tone runs 9 ns ahead, so the holds open at the RF phase of 40 and 80 ns
 vfreq freq 0 dc 2
 vamp amp 0 dc 0.35
 vsize size 0 dc 0
-vshape shape 0 pwl(0 0 45n 0 45.1n 1)
-brfp rfp_src 0 v = {{vdd}} + (v(amp) + v(size) * v(shape)) * sin(2e9 * pi * v(freq) * time)
-brfn rfn_src 0 v = {{vdd}} - (v(amp) + v(size) * v(shape)) * sin(2e9 * pi * v(freq) * time)
+vshape shape 0 pwl(0 0 36n 0 36.1n 1)
+brfp rfp_src 0 v = {{vdd}} + (v(amp) + v(size) * v(shape)) * sin(2e9 * pi * v(freq) * (time + 9n))
+brfn rfn_src 0 v = {{vdd}} - (v(amp) + v(size) * v(shape)) * sin(2e9 * pi * v(freq) * (time + 9n))
 rsp rfp_src rfp 50
 rsn rfn_src rfn 50
 
-* one comparison of the loop: reset and track A, reset and track B, clock half a period after B opens
-vrst rst_src 0 pwl(0 0 10n 0 10.1n {{dvdd}} 20n {{dvdd}} 20.1n 0 50n 0 50.1n {{dvdd}} 60n {{dvdd}} 60.1n 0)
-vsela sela_src 0 pwl(0 0 10n 0 10.1n {{dvdd}} 40n {{dvdd}} 40.1n 0)
-vselb selb_src 0 pwl(0 0 50n 0 50.1n {{dvdd}} 80n {{dvdd}} 80.1n 0)
-vclk clk_src 0 pwl(0 0 90n 0 90.1n {{dvdd}} 100n {{dvdd}} 100.1n 0)
+* one comparison of the loop: reset and track A, reset and track B
+vrst rst_src 0 pwl(0 0 1n 0 1.1n {{dvdd}} 11n {{dvdd}} 11.1n 0 41n 0 41.1n {{dvdd}} 51n {{dvdd}} 51.1n 0)
+vsela sela_src 0 pwl(0 0 1n 0 1.1n {{dvdd}} 31n {{dvdd}} 31.1n 0)
+vselb selb_src 0 pwl(0 0 41n 0 41.1n {{dvdd}} 71n {{dvdd}} 71.1n 0)
 xbrst rst_src 0 0 dvdd dvdd rst sky130_fd_sc_hd__buf_2
 xbsela sela_src 0 0 dvdd dvdd sela sky130_fd_sc_hd__buf_2
 xbselb selb_src 0 0 dvdd dvdd selb sky130_fd_sc_hd__buf_2
-xbclk clk_src 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
 
 xdet rfp rfn rst sela selb outa outb vbdet vndet avdd dvdd 0 ta_det
+vclk clk 0 dc 0
 xcmp outa outb clk outp outn dvdd 0 ta_cmp
-xlp outp 0 0 dvdd dvdd outp_load sky130_fd_sc_hd__buf_1
-xln outn 0 0 dvdd dvdd outn_load sky130_fd_sc_hd__buf_1
 
+.options klu
 .control
 save outa outb
 {body}
@@ -350,66 +383,25 @@ def comparator_noise(folder, header, netlist, level, dvdd):
     return sigma
 
 
-def held_deck(header, netlist, top, band, codes):
-    """Hold A of the core's own detector after the loop's reset and track, with the calibration tone, code by code."""
-    frequency = decks.centre(band)
-    step = decks.time_step(frequency)
-    runs = []
-    for code in codes:
-        runs.append(f"""alterparam code = {code}
-reset
-tran {step:.4g} 60n 0 {step:.4g}
-meas tran level find v(xcore.hold_a) at=55n
-echo "held {code} $&level"
-destroy all""")
-    body = "\n".join(runs)
-    # reset from 10 to 20 ns, track from 20 to 40 ns, as in one probe of the loop
-    core = decks.core().replace(
-        "rrst det_rst 0 50", "vrst rst_s 0 pwl(0 0 10n 0 10.1n {dvdd} 20n {dvdd} 20.1n 0)\nrrst rst_s det_rst 50").replace(
-        "rsela det_sela 0 50", "vsela sela_s 0 pwl(0 0 10n 0 10.1n {dvdd} 40n {dvdd} 40.1n 0)\nrsela sela_s det_sela 50")
-    return f"""* taitune held level by code, band {band}
-{decks.includes(header, netlist, ROOT, top)}
-.param code=0
-{core}{decks.supplies()}{band_pins()}{decks.tone(cal.TONE, frequency)}
-.param band={band}
-.option method=gear
-.save v(xcore.hold_a)
-.control
-{body}
-.endc
-.end
-"""
-
-
-def held_levels(folder, header, netlist, top, band, codes):
-    log = ngspice.run(held_deck(header, netlist, top, band, codes), folder, f"held_b{band}")
-    values = {}
-    for line in log.splitlines():
-        tokens = line.split()
-        if len(tokens) == 3 and tokens[0] == "held":
-            values[int(tokens[1])] = float(tokens[2])
-    missing = [code for code in codes if code not in values]
-    if missing:
-        raise ngspice.SimulationError(f"no held level for codes {missing}")
-    return values
-
-
 def label(temperature):
     return f"t{temperature + 273}"
 
 
-def replay_at(folder, header, netlist, top, temperature, tank, dvdd):
+def replay_at(folder, header, netlist, top, temperature, tank, dvdd, views):
     """Admittances, holds and comparator at one temperature, and the replayed calibration of every band."""
     name = label(temperature)
     at = header_at(header, temperature, folder)
+    seen = [frequency for frequency, _ in views]
     ngspice.run(admittance_deck(at, netlist, top, name, dvdd), folder, f"node_{name}")
-    node = model.Node(FREQUENCIES, node_runs(folder, name))
-    swings = [model.swing(node, band, cal.TONE) for band in model.BANDS]
+    node = model.Node(SWEEP, node_runs(folder, name))
+    looked = node.interpolated(seen)
+    swings = [model.swing(looked, band, cal.TONE, seen[band], views[band][1]) for band in model.BANDS]
 
     held = echoed(ngspice.run(detector_deck(at, netlist, [max(curve) for curve in swings]), folder, f"det_{name}"),
-                  "held", 5, 2)
-    detector = [difference * 1e-6 for _, difference in held[:4]]
-    transfer = (held[1][1] - held[4][1]) * 1e-6 / TRANSFER_STEP
+                  "held", 9, 2)
+    centred = [difference * 1e-6 for _, difference in held[:4]]
+    off = [difference * 1e-6 for _, difference in held[4:8]]
+    transfer = (held[1][1] - held[8][1]) * 1e-6 / TRANSFER_STEP
     levels = [level for level, _ in held[:4]]
     comparator = comparator_offsets(folder, at, netlist, levels, f"cmp_{name}")
 
@@ -419,14 +411,46 @@ def replay_at(folder, header, netlist, top, temperature, tank, dvdd):
         ys = [node.at(band, code, frequency) for code in model.CODES]
         gains = np.array([model.db(model.s21(y)) for y in ys])
         s22 = np.array([model.db(model.s22(model.output_admittance(y))) for y in ys])
-        code = model.replay(swings[band], transfer, detector[band], comparator[band])
-        bands.append({"code": code, "best": int(np.argmax(gains)), "loss": model.gain_loss(gains, code),
+        code = model.replay(swings[band], transfer, centred[band], comparator[band])
+        shifted = model.replay(swings[band], transfer, off[band], comparator[band])
+        bands.append({"code": code, "shifted": shifted, "best": int(np.argmax(gains)),
+                      "loss": max(model.gain_loss(gains, code), model.gain_loss(gains, shifted)),
                       "gains": gains, "s22": s22, "technique": model.technique(ys[0], frequency, tank),
-                      "detector": detector[band], "comparator": comparator[band], "level": levels[band]})
-        print(f"# {temperature} C band {band}: code {code}, best {bands[-1]['best']}, loss {bands[-1]['loss']:.3f} dB, "
-              f"held {levels[band]:.4g} V, detector {detector[band] * 1e3:+.3f} mV, comparator {comparator[band] * 1e3:+.3f} mV")
+                      "centred": centred[band], "off": off[band],
+                      "comparator": comparator[band], "level": levels[band]})
+        print(f"# {temperature} C band {band}: code {code} with the tone centred, {shifted} off centre, best "
+              f"{bands[-1]['best']}, loss {bands[-1]['loss']:.3f} dB, held {levels[band]:.4g} V, detector "
+              f"{centred[band] * 1e3:+.3f} mV centred, {off[band] * 1e3:+.3f} mV off centre, comparator "
+              f"{comparator[band] * 1e3:+.3f} mV")
     print(f"# {temperature} C detector transfer {transfer:.3f}")
-    return node, bands, swings, transfer
+    return {"node": node, "looked": looked, "seen": seen, "bands": bands, "transfer": transfer}
+
+
+def mismatched_loads(run):
+    """The calibration replayed into loads of each VSWR at 12 phases, with the run's own offsets."""
+    worst = {}
+    for band in model.BANDS:
+        figures = run["bands"][band]
+        for vswr in VSWRS:
+            matched, rows = model.load_pull(run["node"], run["looked"], band, cal.TONE, decks.centre(band),
+                                            run["seen"][band], run["transfer"], figures["centred"],
+                                            figures["comparator"], vswr)
+            s22 = max(row["s22_db"] for row in rows)
+            gain = min(row["gain_db"] for row in rows)
+            moved = max(rows, key=lambda row: abs(row["moved"]))["moved"]
+            codes = " ".join(str(row["code"]) for row in rows)
+            print(f"# load band {band} vswr {vswr:g}: code {matched} into 50 ohm, codes by phase {codes}, worst S22 "
+                  f"{s22:.2f} dB, lowest gain {gain:.2f} dB, code moved by up to {moved:+d}")
+            tag = f"{vswr:g}".replace(".", "p")
+            previous = worst.setdefault(tag, {"s22": -math.inf, "gain": math.inf, "moved": 0})
+            previous["s22"] = max(previous["s22"], s22)
+            previous["gain"] = min(previous["gain"], gain)
+            if abs(moved) > abs(previous["moved"]):
+                previous["moved"] = moved
+    for tag, figures in worst.items():
+        print(f"load_s22_vswr{tag}_db = {figures['s22']:.4g}")
+        print(f"load_gain_vswr{tag}_db = {figures['gain']:.4g}")
+        print(f"load_code_moved_vswr{tag} = {figures['moved']}")
 
 
 def transistor_calibration(folder, header, netlist, top, dvdd, band=1):
@@ -468,39 +492,37 @@ def main():
     top = ngspice.top_level(folder, ROOT)
     tank = model.Tank.read(ROOT / "spice" / "ta_tank.spice")
 
+    views = [loop_view(band, dvdd) for band in model.BANDS]
+    for band, (seen, load) in enumerate(views):
+        print(f"# band {band}: cal's transient sees the node at {seen / 1e6:.2f} MHz, load "
+              f"{1 / load.real:.2f} ohm in parallel with {load.imag / (2 * math.pi * seen) * 1e15:.2f} fF per side")
+
     temperatures = sorted(set(TEMPERATURES) | {corner_temperature})
-    runs = {temperature: replay_at(folder, header, netlist, top, temperature, tank, dvdd)
+    runs = {temperature: replay_at(folder, header, netlist, top, temperature, tank, dvdd, views)
             for temperature in temperatures}
 
-    losses = [band["loss"] for temperature in TEMPERATURES for band in runs[temperature][1]]
+    losses = [band["loss"] for temperature in TEMPERATURES for band in runs[temperature]["bands"]]
     drift = []
     for band in model.BANDS:
-        code = runs[-40][1][band]["code"]
-        drift.append(runs[105][1][band]["s22"][code])
+        cold = runs[-40]["bands"][band]
+        drift.append(max(runs[105]["bands"][band]["s22"][code] for code in (cold["code"], cold["shifted"])))
 
-    corner = runs[corner_temperature][1]
+    corner = runs[corner_temperature]["bands"]
     for band, figures in enumerate(corner):
         terms = ", ".join(f"{key} {value:.4g}" for key, value in figures["technique"].items())
         print(f"# band {band} at code 0: {terms}")
     print(f"loss_db = {max(losses):.4g}")
     print(f"s22_drift_db = {max(drift):.4g}")
     print(f"comparator_offset_mv = {corner[1]['comparator'] * 1e3:.4g}")
-    print(f"detector_offset_mv = {corner[1]['detector'] * 1e3:.4g}")
+    print(f"detector_offset_mv = {corner[1]['centred'] * 1e3:.4g}")
+    print(f"detector_offset_off_mv = {corner[1]['off'] * 1e3:.4g}")
     print(f"model_code = {corner[1]['code']}")
 
     if not sampled:
-        # the detector reads the peak of the whole waveform, so near a flat peak its held level is measured
-        _, _, swings, transfer = runs[corner_temperature]
-        best = corner[1]["best"]
-        codes = [code for code in (best - 1, best, best + 1) if 0 <= code <= 15]
-        measured = held_levels(folder, header, netlist, top, 1, codes)
-        residual = model.held_residual(swings[1], transfer, measured)
-        model_code = model.replay(swings[1], transfer, corner[1]["detector"], corner[1]["comparator"], residual)
-        for each in codes:
-            print(f"# band 1 code {each}: held {measured[each]:.6f} V, residual {residual[each] * 1e3:+.3f} mV")
-        print(f"model_code_held = {model_code}")
-
-        noise(folder, header, netlist, top, corner, runs[corner_temperature][0], corner_temperature)
+        for band, figures in enumerate(corner):
+            print(f"model_code_band{band} = {figures['code']}")
+        mismatched_loads(runs[corner_temperature])
+        noise(folder, header, netlist, top, corner, runs[corner_temperature]["node"], corner_temperature)
         comparator_noise(folder, header, netlist, corner[1]["level"], dvdd)
         code, gains, s22 = transistor_calibration(folder, header, netlist, top, dvdd)
         model_s22 = corner[1]["s22"]
@@ -508,7 +530,7 @@ def main():
             print(f"# band 1 code {each}: s22 model {model_s22[each]:.2f} dB, transistors {s22[each]:.2f} dB, "
                   f"gain model {corner[1]['gains'][each]:.3f} dB, transistors {gains[each]:.3f} dB")
         print(f"transistor_code = {code}")
-        print(f"s22_error_db = {abs(model_s22[model_code] - s22[code]):.4g}")
+        print(f"s22_error_db = {abs(model_s22[corner[1]['code']] - s22[code]):.4g}")
     return 0
 
 

@@ -69,19 +69,21 @@ def model_sweep():
     corners = by_corner(runs, ROOT / "characterise/model.toml")
     print()
     print("| corner | samples | without figures | mean loss (dB) | loss, 3 sigma (dB) | largest loss (dB) | "
-          "comparator offset, sigma (mV) | detector offset, sigma (mV) |")
-    print("|---|---|---|---|---|---|---|---|")
+          "comparator offset, sigma (mV) | detector offset, sigma (mV) | detector offset off centre, sigma (mV) |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for corner in corners:
         folders = samples(runs / "model", corner)
         found = [each for each in map(figures, folders) if "loss_db" in each]
-        loss, comparator, detector = ([float(each[name]) for each in found]
-                                      for name in ("loss_db", "comparator_offset_mv", "detector_offset_mv"))
+        loss, comparator, detector, off = ([float(each[name]) for each in found]
+                                           for name in ("loss_db", "comparator_offset_mv", "detector_offset_mv",
+                                                        "detector_offset_off_mv"))
         if len(found) < 2:
-            print(f"| {corner} | {len(folders)} | {len(folders) - len(found)} | - | - | - | - | - |")
+            print(f"| {corner} | {len(folders)} | {len(folders) - len(found)} | - | - | - | - | - | - |")
             continue
         print(f"| {corner} | {len(folders)} | {len(folders) - len(found)} | {number(statistics.mean(loss))} | "
               f"{number(statistics.mean(loss) + 3 * statistics.stdev(loss))} | {number(max(loss))} | "
-              f"{number(statistics.stdev(comparator))} | {number(statistics.stdev(detector))} |")
+              f"{number(statistics.stdev(comparator))} | {number(statistics.stdev(detector))} | "
+              f"{number(statistics.stdev(off))} |")
 
 
 def corner_settings(config):

@@ -41,11 +41,31 @@ class Node:
     def y(self, band, code):
         return self.runs[band, 0] + self.runs[0, code] - self.runs[0, 0]
 
+    def interpolated(self, frequencies):
+        """The same node at other frequencies inside the runs' span, each admittance cubic in frequency."""
+        result = {}
+        for state, y in self.runs.items():
+            result[state] = np.array([_cubic(self.frequencies, y, frequency) for frequency in frequencies])
+        return Node(frequencies, result)
+
     def at(self, band, code, frequency):
         index = int(np.argmin(abs(self.frequencies - frequency)))
         if abs(self.frequencies[index] - frequency) > 1e-6 * frequency:
             raise ValueError(f"no run at {frequency:g} Hz")
         return self.y(band, code)[index]
+
+
+def _cubic(frequencies, values, frequency):
+    """Lagrange interpolation through the four runs nearest the frequency."""
+    if len(frequencies) < 4 or not frequencies[0] <= frequency <= frequencies[-1]:
+        raise ValueError(f"{frequency:g} Hz is outside the runs, or there are fewer than four")
+    nearest = sorted(np.argsort(abs(frequencies - frequency))[:4])
+    total = 0
+    for index in nearest:
+        weight = np.prod([(frequency - frequencies[other]) / (frequencies[index] - frequencies[other])
+                          for other in nearest if other != index])
+        total = total + weight * values[index]
+    return total
 
 
 def output_admittance(y):
@@ -94,14 +114,14 @@ class Tank:
             found = re.search(rf"^{name}\s+\S+\s+\S+\s+(\S+)", text, flags=re.MULTILINE | re.IGNORECASE)
             if not found:
                 raise ValueError(f"{path}: no element {name}")
-            values[name] = _spice_number(found.group(1))
+            values[name] = spice_number(found.group(1))
         return cls(values["lp"], values["rsp"], values["rpp"])
 
     def admittance(self, frequency):
         return 1 / (self.series + 2j * math.pi * frequency * self.inductance) + 1 / self.parallel
 
 
-def _spice_number(token):
+def spice_number(token):
     scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
     found = re.fullmatch(r"([-+0-9.eE]+)(meg|[fpnumkg])?\w*", token.lower())
     if not found:
@@ -109,10 +129,57 @@ def _spice_number(token):
     return float(found.group(1)) * scale.get(found.group(2), 1.0)
 
 
-def swing(node, band, tone):
-    """Output peak per side at every code, from a tone of the given open-circuit peak per side."""
-    frequency = 1.8e9 + 0.2e9 * band
-    return np.array([abs(s21(node.at(band, code, frequency))) * tone / 2 for code in CODES])
+def node_voltage(y, load):
+    """Output voltage per volt of open-circuit source (50 ohm), with the output on the load admittance."""
+    y11, y12, y21, y22 = y[..., 0, 0], y[..., 0, 1], y[..., 1, 0], y[..., 1, 1]
+    return -y21 / RS / ((y11 + 1 / RS) * (y22 + load) - y12 * y21)
+
+
+def swing(node, band, tone, frequency=None, load=1 / RS):
+    """Output peak per side at every code, from a tone of the given open-circuit peak per side.
+
+    frequency is where the node is read (the band centre unless given), load the admittance on each output.
+    """
+    frequency = 1.8e9 + 0.2e9 * band if frequency is None else frequency
+    return np.array([abs(node_voltage(node.at(band, code, frequency), load)) * tone for code in CODES])
+
+
+def integration_warp(method, step, frequency):
+    """Frequency at which a transient with a fixed step sees every reactance, over the true frequency.
+
+    A capacitor integrated by the trapezoidal rule has the admittance (2/h)(1 - z^-1)/(1 + z^-1) C and by
+    second-order Gear (3 - 4 z^-1 + z^-2)/(2h) C, with z = exp(j w h), and an inductor has the same operator as
+    impedance. Both read as j w' C with w' a little above w, so the whole circuit answers as at w'. The small real
+    part (a loss near 5e-4 of each reactance for Gear at a forty-eighth of the period) is left out.
+    """
+    x = 2 * math.pi * frequency * step
+    if not (math.isfinite(x) and 0 < x < 1):
+        raise ValueError(f"step {step} s is not a small part of the period at {frequency} Hz")
+    z = np.exp(-1j * x)
+    if method == "trap":
+        operator = 2 * (1 - z) / (1 + z) / x
+    elif method == "gear":
+        operator = (3 - 4 * z + z * z) / (2 * x)
+    else:
+        raise ValueError(f"no warp known for integration method {method}")
+    return float(np.imag(operator))
+
+
+def reflection(vswr, phase):
+    if not (math.isfinite(vswr) and vswr >= 1):
+        raise ValueError(f"VSWR {vswr} is below 1")
+    return (vswr - 1) / (vswr + 1) * np.exp(1j * phase)
+
+
+def load_admittance(gamma):
+    """Admittance per side of a load with the given reflection (50 ohm reference)."""
+    return (1 - gamma) / (1 + gamma) / RS
+
+
+def transducer_gain(y, gamma):
+    """Gain from the 50 ohm source into a load of the given reflection."""
+    gain = abs(s21(y)) ** 2 * (1 - abs(gamma) ** 2) / abs(1 - s22(output_admittance(y)) * gamma) ** 2
+    return float(10 * np.log10(gain))
 
 
 def bisection(a_larger):
@@ -128,24 +195,21 @@ def bisection(a_larger):
     return low if a_larger(low, high) else high
 
 
-def replay(swings, transfer, detector_offset, comparator_offset, residual=None):
+def replay(swings, transfer, detector_offset, comparator_offset):
     """The code the loop chooses from a swing curve.
 
-    Hold A less hold B is transfer times the swing difference, plus the residual of the held level beyond that
-    (the detector reads the peak of the whole waveform, harmonics included), plus the detector's offset (A less B
-    at equal tone). The comparator reports A larger when that exceeds its own offset.
+    Hold A less hold B is transfer times the swing difference plus the detector's offset (A less B at equal
+    tone). The comparator reports A larger when that exceeds its own offset.
     """
     swings = np.asarray(swings, dtype=float)
-    residual = np.zeros(16) if residual is None else np.asarray(residual, dtype=float)
-    for curve in (swings, residual):
-        if curve.shape != (16,) or not np.all(np.isfinite(curve)):
-            raise ValueError("a swing or residual curve has one finite value for each of the 16 codes")
+    if swings.shape != (16,) or not np.all(np.isfinite(swings)):
+        raise ValueError("a swing curve has one finite value for each of the 16 codes")
     if not (math.isfinite(transfer) and transfer > 0):
         raise ValueError(f"detector transfer {transfer} is not positive")
     for value in (detector_offset, comparator_offset):
         if not math.isfinite(value):
             raise ValueError("offset is not finite")
-    held = transfer * swings + residual
+    held = transfer * swings
 
     def a_larger(a, b):
         return held[a] - held[b] + detector_offset > comparator_offset
@@ -153,20 +217,27 @@ def replay(swings, transfer, detector_offset, comparator_offset, residual=None):
     return bisection(a_larger)
 
 
-def held_residual(swings, transfer, measured):
-    """Held level beyond transfer times the swing, from held levels measured at a few codes.
+def load_pull(node, seen, band, tone, frequency, seen_frequency, transfer, detector_offset, comparator_offset,
+              vswr, phases=12):
+    """The replayed calibration into loads of one VSWR at equally spaced phases.
 
-    Codes between or beyond the measured ones take the residual of the nearest measured code.
+    The loop sees the node at seen_frequency (the node runs in `seen`), and S22 and gain are read at frequency.
+    For each phase: the code chosen, how far it moved from the code chosen into 50 ohm per side, the amplifier's
+    own S22 (50 ohm reference) at that code in dB and the transducer gain into that load in dB.
     """
-    if not measured:
-        raise ValueError("no measured held level")
-    swings = np.asarray(swings, dtype=float)
-    codes = sorted(measured)
-    known = np.array([measured[code] - transfer * swings[code] for code in codes])
-    if not np.all(np.isfinite(known)):
-        raise ValueError("a measured held level is not finite")
-    nearest = [codes[int(np.argmin([abs(code - each) for each in codes]))] for code in CODES]
-    return np.array([known[codes.index(code)] for code in nearest])
+    def chosen(gamma):
+        curve = swing(seen, band, tone, seen_frequency, load_admittance(gamma))
+        return replay(curve, transfer, detector_offset, comparator_offset)
+
+    matched = chosen(0.0)
+    rows = []
+    for index in range(phases):
+        gamma = reflection(vswr, 2 * math.pi * index / phases)
+        code = chosen(gamma)
+        y = node.at(band, code, frequency)
+        rows.append({"code": code, "moved": code - matched, "s22_db": float(db(s22(output_admittance(y)))),
+                     "gain_db": transducer_gain(y, gamma)})
+    return matched, rows
 
 
 def gain_loss(gains, chosen):

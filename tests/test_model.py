@@ -185,22 +185,136 @@ def test_tank_read(tmp_path):
         model.Tank.read(path)
 
 
-def test_residual_moves_a_flat_peak():
-    curve = peaked(7.5)
-    # equal swings at 7 and 8; a held level 0.3 mV higher at 7 than the swing gives makes the loop pick 7
-    measured = {7: 0.7 * curve[7] + 3e-4, 8: 0.7 * curve[8]}
-    residual = model.held_residual(curve, 0.7, measured)
-    assert residual[7] == pytest.approx(3e-4)
-    assert residual[8] == pytest.approx(0)
-    assert residual[0] == pytest.approx(3e-4) and residual[15] == pytest.approx(0)
-    assert model.replay(curve, 0.7, 0.0, 0.0, residual) == 7
-    assert model.replay(curve, 0.7, 0.0, 0.0, -residual) == 8
+def test_node_voltage_into_a_load():
+    # an ideal transconductor of 20 mS with an open input: the whole source at its gate, 20 mA per volt into the load
+    y = two_port(0, 0, 0.02, 0, points=1)[0]
+    assert model.node_voltage(y, 1 / 50) == pytest.approx(-1.0)
+    assert model.node_voltage(y, 1 / 100) == pytest.approx(-2.0)
+    assert model.node_voltage(y, 1j / 50) == pytest.approx(1j)
 
 
-def test_residual_refuses_bad_input():
+def test_trapezoidal_warp():
+    # the trapezoidal rule reads w as (2/h) tan(w h/2): at a twelfth of the period, tan(pi/12)/(pi/12)
+    frequency = 2e9
+    step = 1 / frequency / 12
+    assert model.integration_warp("trap", step, frequency) == pytest.approx(math.tan(math.pi / 12) / (math.pi / 12))
+
+
+def test_gear_warp():
+    # second-order Gear reads w near w (1 + x^2/3) with x = w h, four times the trapezoidal rule's x^2/12
+    frequency = 2e9
+    x = 2 * math.pi / 48
+    warp = model.integration_warp("gear", x / (2 * math.pi * frequency), frequency)
+    assert warp - 1 == pytest.approx(x * x / 3, rel=0.02)
+    assert warp == pytest.approx(1.0056774, abs=1e-7)
+    # half the step, a quarter of the warp
+    half = model.integration_warp("gear", x / 2 / (2 * math.pi * frequency), frequency)
+    assert (half - 1) / (warp - 1) == pytest.approx(0.25, rel=0.01)
+
+
+def test_warp_refuses_bad_input():
     with pytest.raises(ValueError):
-        model.held_residual(peaked(5), 0.7, {})
+        model.integration_warp("euler", 1e-11, 2e9)
     with pytest.raises(ValueError):
-        model.held_residual(peaked(5), 0.7, {5: math.nan})
+        model.integration_warp("gear", 1e-9, 2e9)
     with pytest.raises(ValueError):
-        model.replay(peaked(5), 0.7, 0.0, 0.0, np.zeros(15))
+        model.integration_warp("gear", math.nan, 2e9)
+
+
+def resonant_node(frequencies, centre_code):
+    """A node with 20 mS of gain, 1/60 S of loss and a tank that the array tunes to 2.0 GHz at centre_code."""
+    inductance = 0.665e-9
+    runs = {}
+    base = 1 / (2 * math.pi * 2e9) ** 2 / inductance - centre_code * 0.3e-12
+    for code in model.CODES:
+        y22 = np.array([1 / 60 + 1j * (2 * math.pi * f * (base + code * 0.3e-12) - 1 / (2 * math.pi * f * inductance))
+                        for f in frequencies])
+        y = np.zeros((len(frequencies), 2, 2), dtype=complex)
+        y[:, 0, 0], y[:, 1, 0], y[:, 1, 1] = 0.02, 0.02, y22
+        runs[0, code] = y
+    for band in model.BANDS:
+        runs[band, 0] = runs[0, 0]
+    return model.Node(frequencies, runs)
+
+
+def test_seen_frequency_moves_the_code_down():
+    # at a frequency 3 % high the tank needs 5.7 % less of its 9.52 pF, 0.55 pF or 1.8 codes of 0.3 pF
+    node = resonant_node([2.0e9, 2.06e9], 8)
+    assert model.replay(model.swing(node, 1, 0.25, 2.0e9), 0.7, 0.0, 0.0) == 8
+    assert model.replay(model.swing(node, 1, 0.25, 2.06e9), 0.7, 0.0, 0.0) == 6
+
+
+def test_load_capacitance_moves_the_code_down():
+    # 0.6 pF in the load stands for two codes of the array
+    node = resonant_node([2.0e9], 8)
+    load = 1 / 50 + 2j * math.pi * 2e9 * 0.6e-12
+    assert model.replay(model.swing(node, 1, 0.25, 2.0e9, load), 0.7, 0.0, 0.0) == 6
+    load = 1 / 50 - 2j * math.pi * 2e9 * 0.6e-12
+    assert model.replay(model.swing(node, 1, 0.25, 2.0e9, load), 0.7, 0.0, 0.0) == 10
+
+
+def test_matched_load_leaves_the_code():
+    node = resonant_node([2.0e9], 8)
+    matched, rows = model.load_pull(node, node, 1, 0.25, 2.0e9, 2.0e9, 0.7, 0.0, 0.0, 1.0)
+    assert matched == 8
+    assert [row["code"] for row in rows] == [8] * 12
+    assert all(row["moved"] == 0 for row in rows)
+    # into 50 ohm the transducer gain is |S21|^2
+    y = node.at(1, 8, 2.0e9)
+    assert rows[0]["gain_db"] == pytest.approx(float(model.db(model.s21(y))))
+
+
+def test_mismatched_load_moves_the_code():
+    node = resonant_node([2.0e9], 8)
+    matched, rows = model.load_pull(node, node, 1, 0.25, 2.0e9, 2.0e9, 0.7, 0.0, 0.0, 3.0)
+    # phase 90 degrees: gamma = 0.5j, Y = (1 - 0.5j)/(1 + 0.5j)/50 = (0.6 - 0.8j)/50, an inductive load whose
+    # -16 mS at 2.0 GHz the array makes up with 1.27 pF, four codes up; 270 degrees is its mirror
+    assert rows[3]["moved"] == 4
+    assert rows[9]["moved"] == -4
+    # real loads of 150 and 16.7 ohm leave the node's susceptance, and the code, where they were
+    assert rows[0]["moved"] == 0 and rows[6]["moved"] == 0
+
+
+def test_transducer_gain_into_a_mismatch():
+    # 20 mS transconductor, no output conductance: S22 = 1, so |1 - S22 G|^2 with G = 0.5 reads a quarter
+    y = two_port(0, 0, 0.02, 0, points=1)[0]
+    assert model.transducer_gain(y, 0.5) == pytest.approx(10 * math.log10(4 * 0.75 / 0.25))
+    assert model.transducer_gain(y, -0.5) == pytest.approx(10 * math.log10(4 * 0.75 / 2.25))
+
+
+def test_reflection_of_a_vswr():
+    assert abs(model.reflection(2.0, 0.3)) == pytest.approx(1 / 3)
+    assert model.reflection(1.5, 0.0) == pytest.approx(0.2)
+    assert model.load_admittance(0.0) == pytest.approx(1 / 50)
+    assert model.load_admittance(1 / 3) == pytest.approx(1 / 100)
+    with pytest.raises(ValueError):
+        model.reflection(0.5, 0.0)
+
+
+def test_replay_refuses_a_residual():
+    with pytest.raises(TypeError):
+        model.replay(peaked(5), 0.7, 0.0, 0.0, np.zeros(16))
+
+
+def test_interpolation_between_runs():
+    # a cubic in frequency is met exactly, and a tank of 0.665 nH with 9 pF to within 1e-6 at 50 MHz spacing
+    grid = np.linspace(1.8e9, 2.45e9, 14)
+    runs = {}
+    for state in [(band, 0) for band in model.BANDS] + [(0, code) for code in model.CODES]:
+        y = np.zeros((len(grid), 2, 2), dtype=complex)
+        y[:, 0, 0] = 1e-3 * (grid / 1e9) ** 3 - 2e-3 * grid / 1e9
+        y[:, 1, 1] = 2j * np.pi * grid * 9e-12 + 1 / (2j * np.pi * grid * 0.665e-9)
+        runs[state] = y
+    node = model.Node(grid, runs).interpolated([2.0111e9, 2.4132e9])
+    for index, frequency in enumerate([2.0111e9, 2.4132e9]):
+        y = node.at(1, 7, frequency)
+        assert y[0, 0] == pytest.approx(1e-3 * (frequency / 1e9) ** 3 - 2e-3 * frequency / 1e9, rel=1e-12)
+        exact = 2j * np.pi * frequency * 9e-12 + 1 / (2j * np.pi * frequency * 0.665e-9)
+        assert abs(y[1, 1] - exact) < 1e-6 * abs(2j * np.pi * frequency * 9e-12)
+
+
+def test_interpolation_refuses_a_frequency_outside_the_runs():
+    runs = {(band, 0): two_port(0.02, 0, 0, 0.02) for band in model.BANDS}
+    runs.update({(0, code): two_port(0.02, 0, 0, 0.02) for code in model.CODES})
+    with pytest.raises(ValueError):
+        model.Node(FREQUENCIES, runs).interpolated([2.5e9])
