@@ -110,8 +110,7 @@ def detector_deck(header, netlist, levels):
     then B one step higher.
 
     A 25 ps step reads the same offsets as a 12.5 ps step to within a few microvolts, in half the time. The holds
-    are read just before the comparator's clock would rise, where the run ends, so the comparator's clock stays
-    low and its outputs drive nothing.
+    are read just before the comparator's clock, where the run ends.
     """
     states = ([(decks.centre(band), level, 0.0) for band, level in enumerate(levels)]
               + [(decks.centre(band) + OFF_CENTRE, level, 0.0) for band, level in enumerate(levels)]
@@ -147,17 +146,21 @@ brfn rfn_src 0 v = {{vdd}} - (v(amp) + v(size) * v(shape)) * sin(2e9 * pi * v(fr
 rsp rfp_src rfp 50
 rsn rfn_src rfn 50
 
-* one comparison of the loop: reset and track A, reset and track B
+* one comparison of the loop: reset and track A, reset and track B, clock half a period after B opens
 vrst rst_src 0 pwl(0 0 1n 0 1.1n {{dvdd}} 11n {{dvdd}} 11.1n 0 41n 0 41.1n {{dvdd}} 51n {{dvdd}} 51.1n 0)
 vsela sela_src 0 pwl(0 0 1n 0 1.1n {{dvdd}} 31n {{dvdd}} 31.1n 0)
 vselb selb_src 0 pwl(0 0 41n 0 41.1n {{dvdd}} 71n {{dvdd}} 71.1n 0)
+vclk clk_src 0 pwl(0 0 81n 0 81.1n {{dvdd}} 91n {{dvdd}} 91.1n 0)
 xbrst rst_src 0 0 dvdd dvdd rst sky130_fd_sc_hd__buf_2
 xbsela sela_src 0 0 dvdd dvdd sela sky130_fd_sc_hd__buf_2
 xbselb selb_src 0 0 dvdd dvdd selb sky130_fd_sc_hd__buf_2
+xbclk clk_src 0 0 dvdd dvdd clk sky130_fd_sc_hd__buf_2
 
+* mismatch is drawn in the order of the instances, so every device stays to keep each sample's draw
 xdet rfp rfn rst sela selb outa outb vbdet vndet avdd dvdd 0 ta_det
-vclk clk 0 dc 0
 xcmp outa outb clk outp outn dvdd 0 ta_cmp
+xlp outp 0 0 dvdd dvdd outp_load sky130_fd_sc_hd__buf_1
+xln outn 0 0 dvdd dvdd outn_load sky130_fd_sc_hd__buf_1
 
 .options klu
 .control
