@@ -1,7 +1,6 @@
 """Calibration of the whole circuit in one band, then S-parameters at the chosen code and at every code."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -21,8 +20,6 @@ TONE = 0.25
 # steps per RF period; gear damps the tone, and needs twice the steps for the same swing
 TRAPEZOIDAL_STEPS = 24
 GEAR_STEPS = 48
-# a trapezoidal run takes about a minute alone, so one still running after five has stalled
-TRAPEZOIDAL_MINUTES = 5
 
 
 def transient(band, header, netlist, top, dvdd, gear=False):
@@ -102,10 +99,10 @@ def calibrate(band, header, netlist, top, dvdd, folder):
     """Run the calibration transient: its waveform, the time cal_en rose and the code at the end."""
     netlist = ngspice.merged(netlist, header, folder)
     try:
-        ngspice.run(transient(band, header, netlist, top, dvdd), folder, "cal_tran", TRAPEZOIDAL_MINUTES)
-    except (ngspice.SimulationError, subprocess.TimeoutExpired):
-        # the trapezoidal rule stalled at clock edges at ss_cold before the parallel devices were merged (design
-        # failures), so a run that fails or stalls is repeated with gear, which passed there
+        ngspice.run(transient(band, header, netlist, top, dvdd), folder, "cal_tran")
+    except ngspice.SimulationError:
+        # the trapezoidal rule stopped with a timestep too small at clock edges at ss_cold before the parallel
+        # devices were merged (design failures), so a run that stops is repeated with gear, which passed there
         ngspice.run(transient(band, header, netlist, top, dvdd, gear=True), folder, "cal_tran_gear")
     wave = measure.read_wrdata(folder / "cal_tran.txt")
     enabled = measure.rising_edge(wave["time"], wave["v(cal_en)"], dvdd / 2, 0)
