@@ -17,9 +17,10 @@ STOP_AT = 1100e-9
 AFTER_DONE = 30e-9
 # open-circuit peak of each 50 ohm source, for 0.3 to 0.45 V peak per side at the output
 TONE = 0.25
-# steps per RF period; gear damps the tone, and needs twice the steps for the same swing
-TRAPEZOIDAL_STEPS = 24
-GEAR_STEPS = 48
+# Steps per RF period. A fixed step reads every reactance slightly high in frequency, 0.14 % at these two
+# (0.55 % for gear at 48), which leaned the loop one code low in near-ties; gear also damps the tone.
+TRAPEZOIDAL_STEPS = 48
+GEAR_STEPS = 96
 
 
 def transient(band, header, netlist, top, dvdd, gear=False):
