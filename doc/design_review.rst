@@ -6,8 +6,7 @@ The table keeps each finding with its failing case, its severity, the fix, and t
 A run named as *now* is part of ``make test`` or a make target of this tree, and names the commit whose run gave
 its figure; figures marked extracted come from the netlist extracted from the drawn core. A run named as *later*
 waits for the part that it needs. DR22 to DR27 come from a third reading of the landed design as silicon: the
-array's bus and the drain under drive (DR22, DR24) are run now, and the loop's last decision and the model
-(DR23, DR25, DR26, DR27) wait for the repair of the loop and the model.
+array's bus, the loop's last decision, the drain under drive and the model's replay, offsets and loads.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +121,11 @@ array's bus and the drain under drive (DR22, DR24) are run now, and the loop's l
        model's block runs now keep one circuit load each (``alter`` in place of ``reset``) and search the
        comparator's other levels in a narrow bracket, the same offsets to within the search's step, and CI
        took 2511 s on a clean clone of e327471 (rows 1325 s, faults 908 s), with ``make model-sweep``
-       running beside it at low priority; still over the aim (pending).
+       running beside it at low priority; still over the aim (pending). Each cal run now merges the extracted
+       core's identical parallel devices into one instance (exact without mismatch), uses KLU and the
+       trapezoidal rule at a forty-eighth of the period (gear at a ninety-sixth where it stops), enables at
+       20 ns and stops 30 ns after done; comp, idd and startup use KLU. CI of 6124256 took 2051 s alone on a clean clone: the
+       sign-off's rows 891 s and its faults 961 s (the times of each bench below).
    * - DR11
      - The schematic rows can all pass while the extracted core, which the binding rows name, misses S22, gain
        or stability (40 fF of output-to-gate coupling).
@@ -158,7 +161,8 @@ array's bus and the drain under drive (DR22, DR24) are run now, and the loop's l
        codes 6 and 7 differ by 0.013 dB of gain and hold 1.1 mV apart the other way). ``model`` carries it
        by simulating the held level at the best code and its neighbours in band 1, and then chooses as the
        transistors do at every corner. The bands and temperatures of loss_db use the small-signal swing
-       without that residual, where the lean costs under 0.01 dB.
+       without that residual, where the lean costs under 0.01 dB. The lean was later traced to cal's own
+       integration step (DR25).
    * - DR14
      - The extracted netlist is flat, so the model's separate AC runs of ta_amp and ta_capbank have no cells;
        near the S22 null 0.15 pF moves S22 by up to 16 dB.
@@ -292,20 +296,119 @@ array's bus and the drain under drive (DR22, DR24) are run now, and the loop's l
        pick code 6.
      - Blocks the agreement row
      - One replay everywhere, and the model's code printed beside cal's in all four bands at every corner.
-     - Later: ``model`` at every corner with its 16 codes beside cal's waits for the repair of the model.
+     - Now: the lean was mostly cal's integrator. Gear at a forty-eighth of the period reads every reactance
+       0.55 % high in frequency (the fundamental fell 2.18 % over codes 4 to 8 at tt band 1 against the AC
+       runs, 0.85 % at half the step), and cal's 100 pF output coupling tilts it by 0.42 %; harmonics and
+       compression move the held level by under 0.1 mV at tt. ``cal`` now integrates at 0.14 % (trapezoidal
+       at a forty-eighth, gear at a ninety-sixth behind it), and the model reads the node at the frequency
+       that the transient sees, with cal's load, in every band, temperature and sample; the held-level run is
+       gone. In CI of 6124256 the nominal ``model`` runs chose, bands 0 to
+       3, 11/6/3/0 at tt, 9/4/1/0 at ss_hot, 9/5/2/0 at ss_cold and 15/9/4/1 at ff_cold, and ``cal`` chose the
+       same codes in 15 of the 16 pairs. At ss_cold band 2 the model chose code 2 and ``cal`` code 1: S22
+       -21.62 against -16.40 dB, gain 10.001 against 9.967 dB (cal's own sweep). model_agreement is 0.0002
+       dB at worst (ff_cold), loss_db 0.149 dB (3 sigma, 30 samples at tt) and s22_drift_db -12.96 dB, all
+       from the one replay.
    * - DR26
      - Every band centre is a multiple of the 50 MHz clock, so holds A and B always open at the same RF phase;
        6.25 MHz off the band centre the detector's A less B reads up to 0.6 mV at tt.
      - Costs margin in the mismatch figure
      - Take the detector's offset also with a tone off the clock's harmonics and let the model take the worse.
-     - Later: ``detos`` and the model's detector run with an offset tone wait for the repair of the model.
+     - Now: ``detos`` and the model's detector run also hold A and B with the tone 6.25 MHz off the band
+       centre, and the model's loss takes the worse of the two replays. Without mismatch, band 1, CI of 6124256: 0.002 and
+       0.239 mV at tt, 0.014 and 0.151 mV at ss_hot, 0.005 and -0.429 mV at ss_cold, 0.001 and -0.994 mV at
+       ff_cold (centred and off). ``detos`` at 2.0 GHz (6f8fa62): -0.0001 and 0.617 mV at tt, -0.0006 and
+       -0.216 mV at ss_hot, 0.000 and -0.371 mV at ss_cold, -0.0001 and 1.043 mV at ff_cold.
    * - DR27
      - The loop maximises the swing into whatever load it sees, so a load other than 100 ohm moves the code.
        A load of VSWR 2 at its worst phase moves the code by up to 3 and leaves S22 at -7.1 dB (tt band 2).
      - Costs a datasheet statement, limits the technique
      - The model replays the calibration into mismatched loads, and the datasheet states S22 and gain after
        calibration into each and that the match holds as far as the load at start-up is 100 ohm.
-     - Later: the model into VSWR 1.5, 2 and 3 at 12 phases waits for the repair of the model.
+     - Now: the nominal ``model`` runs replay the calibration into loads of VSWR 1.5, 2 and 3 at 12 phases in
+       every band with the corner's offsets (the datasheet's table). In CI of 6124256 VSWR 1.5 moves the code by up to 2 and
+       leaves S22 at -9.69 dB at worst (ss_cold), VSWR 2 by up to 4 and -7.24 dB (ss_hot), VSWR 3 by up to 6
+       and -4.37 dB (ss_hot).
+
+Time of each bench in CI
+------------------------
+
+From ``python3 characterise/times.py`` on the run folders of CI of 6124256 (2051 s alone on a clean clone, 8
+cores): core seconds are the sum of the runs' own times, and the span runs from the first start to the last end.
+signoff ran the planted faults beside each other, the hold capacitor fault's 30 samples two at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 15 15 15
+
+   * - Bench or fault
+     - Runs
+     - Core seconds
+     - Longest run (s)
+     - Span (s)
+   * - ``cal``
+     - 16
+     - 2940
+     - 601
+     - 601
+   * - ``model`` (4 nominal, 30 samples)
+     - 34
+     - 2780
+     - 219
+     - 553
+   * - ``startup``
+     - 4
+     - 194
+     - 49
+     - 67
+   * - ``comp``
+     - 4
+     - 170
+     - 43
+     - 63
+   * - ``cmpos``
+     - 30
+     - 130
+     - 4
+     - 40
+   * - ``stab``
+     - 4
+     - 111
+     - 38
+     - 45
+   * - ``flow``
+     - 1
+     - 107
+     - 107
+     - 107
+   * - ``idd``
+     - 1
+     - 45
+     - 45
+     - 45
+   * - ``logic``
+     - 1
+     - 8
+     - 8
+     - 8
+   * - fault hold_b_decade (``model``)
+     - 30
+     - 1859
+     - 
+     - 934
+   * - fault cmp_pair_decade (``cmpos``)
+     - 30
+     - 133
+     - 
+     - 67
+   * - fault probe_step_wrap (``logic``)
+     - 1
+     - 8
+     - 
+     - 8
+
+The longest ``cal`` run is tt band 2, where the trapezoidal rule stopped and gear at a ninety-sixth ran the
+whole transient again; the other fifteen took 131 to 162 s, and ss_hot band 0 288 s. The drawn core's configuration, the build and the
+unit tests took the other 199 s.
 
 Repairs from the review of the first circuit
 --------------------------------------------
@@ -352,15 +455,16 @@ Findings of the project's own runs
      - The trapezoidal ``cal`` transient on the extracted core stalled at a clock edge (ss_cold band 1, steps
        under 1e-14 s), which voided five rows in one case.
      - Blocks binding rows by time-out
-     - Gear integration in ``cal``; see the design failures.
-     - Now: all sixteen ``cal`` cases in CI finish (1757b70).
+     - Gear integration in ``cal``, later the trapezoidal rule on the merged netlist with gear behind it; see
+       the design failures.
+     - Now: all sixteen ``cal`` cases in CI finish (6124256, where tt band 2 stopped with the trapezoidal rule and finished with gear).
    * - F2
      - With Gear on the extracted core the loop stops one code below the code of highest small-signal gain in
        5 of 16 runs, never above, and in 1 of 5 mismatch samples at ss_hot band 0.
      - Costs margin, puts the agreement row at risk
      - The detector holds the whole waveform's peak, harmonics included (DR13). The loss stays at 0.099 dB
        or less and S22 at -15.3 dB or better.
-     - Now: ``cal`` in CI and ``make crossings``; ``model`` carries it in band 1 (DR13).
+     - Now: ``cal`` in CI and ``make crossings``. The lean was Gear's frequency warp at cal's step (DR25).
    * - F3
      - At ff with high passives, 3.6 V and 105 C the common-source drain reached 1.485 V against the thin
        device's 1.5 V, above the 1.415 V of ff_cold, the worst corner of the specification.

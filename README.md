@@ -47,31 +47,31 @@ build/layout/ta_core.bus that the layout script writes beside the GDS.
 ## Results
 
 The rows of the specification with their worst figure over the four corners, all from `.ci/run` on a clean clone
-of commit bc804fd (46 minutes on 8 cores, against an aim of 30; see the pending list). The full datasheet, with the curves and the run behind each figure, is
+of commit 6124256 (34 minutes on 8 cores, against an aim of 30; see the pending list). The full datasheet, with the curves and the run behind each figure, is
 doc/datasheet.md. The pending list says what is not yet met.
 
 | row | limit | worst figure | where | source, run |
 |---|---|---|---|---|
-| s22_calibrated | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted, CI of bc804fd |
-| gain | at least 6 dB | 7.15 dB | ss_hot band 0 | extracted, CI of bc804fd |
-| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.23 dB | ss_hot | extracted, CI of bc804fd |
-| calibration_time | at most 1000 ns | 625.5 ns | ss_hot band 0 | extracted, CI of bc804fd |
-| calibration_gain_loss | at most 0.3 dB | 0.066 dB | ss_cold band 1 | extracted, CI of bc804fd |
-| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.082 dB | tt, 30 samples | model, CI of bc804fd |
-| model_agreement | within 2 dB | 0.00003 dB | tt | model against extracted, CI of bc804fd |
-| s22_temperature_drift | at most -6 dB, stretch | -12.96 dB | ss_hot | model, CI of bc804fd |
-| stability | mu above 1 | 1.0018 | ss_cold | extracted, CI of bc804fd |
-| supply_current | at most 100 mA | 53.5 mA | tt | extracted, CI of bc804fd |
-| function | at least 6 dB after calibration | 7.03 dB | ss_hot band 0 | extracted, CI of bc804fd |
-| startup | at most 1000 ns | 201.1 ns | ss_hot | extracted, CI of bc804fd |
-| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp), CI of bc804fd |
-| s22_calibrated_stretch | at most -10 dB, stretch | -12.96 dB | ss_hot band 3 | extracted, CI of bc804fd |
-| logic_bench | no failures | 0 | | RTL, CI of bc804fd |
-| logic_reset | no unknown outputs | 0 | | RTL, CI of bc804fd |
-| flow_violations | none | 0 | | routed logic, CI of bc804fd |
-| flow_setup_slack | at least 0 ns | 0.937 ns | slow | routed logic, CI of bc804fd |
-| flow_hold_slack | at least 0 ns | 0.197 ns | fast | routed logic, CI of bc804fd |
-| core_s22 | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted, ta_core configuration, CI of bc804fd |
+| s22_calibrated | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted, CI of 6124256 |
+| gain | at least 6 dB | 7.15 dB | ss_hot band 0 | extracted, CI of 6124256 |
+| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.23 dB | ss_hot | extracted, CI of 6124256 |
+| calibration_time | at most 1000 ns | 725.5 ns | ss_hot band 0 | extracted, CI of 6124256 |
+| calibration_gain_loss | at most 0.3 dB | 0.034 dB | ss_cold band 2 | extracted, CI of 6124256 |
+| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.149 dB | tt, 30 samples | model, CI of 6124256 |
+| model_agreement | within 2 dB | 0.0002 dB | ff_cold | model against extracted, CI of 6124256 |
+| s22_temperature_drift | at most -6 dB, stretch | -12.96 dB | ss_hot | model, CI of 6124256 |
+| stability | mu above 1 | 1.0018 | ss_cold | extracted, CI of 6124256 |
+| supply_current | at most 100 mA | 53.3 mA | tt | extracted, CI of 6124256 |
+| function | at least 6 dB after calibration | 7.06 dB | ss_hot band 0 | extracted, CI of 6124256 |
+| startup | at most 1000 ns | 201.1 ns | ss_hot | extracted, CI of 6124256 |
+| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp), CI of 6124256 |
+| s22_calibrated_stretch | at most -10 dB, stretch | -12.96 dB | ss_hot band 3 | extracted, CI of 6124256 |
+| logic_bench | no failures | 0 | | RTL, CI of 6124256 |
+| logic_reset | no unknown outputs | 0 | | RTL, CI of 6124256 |
+| flow_violations | none | 0 | | routed logic, CI of 6124256 |
+| flow_setup_slack | at least 0 ns | 2.457 ns | slow | routed logic, CI of 6124256 |
+| flow_hold_slack | at least 0 ns | 0.169 ns | fast | routed logic, CI of 6124256 |
+| core_s22 | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted, ta_core configuration, CI of 6124256 |
 
 The runs outside CI, at the crossings of the specification's ranges and over mismatch, are recorded in
 doc/crossings.md.
@@ -79,7 +79,8 @@ doc/crossings.md.
 ## Use
 
 `make` builds the netlists, the logic and the layout with its extracted netlist, then runs the whole circuit
-calibrating itself at tt in each band and prints its figures. `make test` runs the unit tests, the Icarus
+calibrating itself at tt in each band, the four bands at once, each into build/cal/band_N, and prints each
+band's figures as that band ends. It fails if any band fails. `make test` runs the unit tests, the Icarus
 benches of the logic and the sign-off of both configurations:
 
 ```
@@ -102,7 +103,7 @@ sign-off's `flow` bench runs it and prints its routing and antenna violations an
 
 Runs outside CI are make targets: `make datasheet` (the curves of the datasheet, from characterise/datasheet.toml),
 `make plots` (the datasheet's plots in doc/), `make touchstone` (the core's S-parameters at each band's calibrated
-code, in build/touchstone), `make model-sweep` (the model over 300 samples at every corner, from
+code, in build/touchstone), `make model-sweep` (the model over 100 samples at every corner, from
 characterise/model.toml, whose tables `python3 characterise/table.py model_sweep` prints), `make crossings` (each block's shortest bench at the crossings of the
 specification's ranges, the long mismatch runs and the bias sweep, from characterise/crossings.toml, recorded in
 doc/crossings.md from the tables of `python3 characterise/table.py`), `make amp-rfb`, `make capbank-ac` (extracted

@@ -57,26 +57,26 @@ restart. With no tone at the input the loop still finishes in 37 clocks, at code
 
 | figure | limit | worst value | where | source | run |
 |---|---|---|---|---|---|
-| s22_calibrated | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted | CI of bc804fd |
-| gain | at least 6 dB | 7.15 dB | ss_hot band 0 | extracted | CI of bc804fd |
-| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.23 dB | ss_hot | extracted | CI of bc804fd |
-| calibration_time | at most 1000 ns | 625.5 ns | ss_hot band 0 | extracted | CI of bc804fd |
-| calibration_gain_loss | at most 0.3 dB | 0.066 dB | ss_cold band 1 | extracted | CI of bc804fd |
-| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.082 dB | tt, 30 samples | model | CI of bc804fd |
-| model_agreement | within 2 dB | 0.00003 dB | tt | model against extracted | CI of bc804fd |
-| s22_temperature_drift | at most -6 dB, stretch | -12.96 dB | ss_hot | model | CI of bc804fd |
-| stability | mu above 1 | 1.0018 | ss_cold | extracted | CI of bc804fd |
-| supply_current | at most 100 mA | 53.5 mA | tt | extracted | CI of bc804fd |
-| function | at least 6 dB after calibration | 7.03 dB | ss_hot band 0 | extracted | CI of bc804fd |
-| startup | at most 1000 ns | 201.1 ns | ss_hot | extracted | CI of bc804fd |
-| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp) | CI of bc804fd |
-| s22_calibrated_stretch | at most -10 dB, stretch | -12.96 dB | ss_hot band 3 | extracted | CI of bc804fd |
-| logic_bench | no failures | 0 |  | RTL | CI of bc804fd |
-| logic_reset | no unknown outputs | 0 |  | RTL | CI of bc804fd |
-| flow_violations | none | 0 |  | routed logic | CI of bc804fd |
-| flow_setup_slack | at least 0 ns | 0.937 ns | slow | routed logic | CI of bc804fd |
-| flow_hold_slack | at least 0 ns | 0.197 ns | fast | routed logic | CI of bc804fd |
-| core_s22 | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted | ta_core configuration, CI of bc804fd |
+| s22_calibrated | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted | CI of 6124256 |
+| gain | at least 6 dB | 7.15 dB | ss_hot band 0 | extracted | CI of 6124256 |
+| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.23 dB | ss_hot | extracted | CI of 6124256 |
+| calibration_time | at most 1000 ns | 725.5 ns | ss_hot band 0 | extracted | CI of 6124256 |
+| calibration_gain_loss | at most 0.3 dB | 0.034 dB | ss_cold band 2 | extracted | CI of 6124256 |
+| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.149 dB | tt, 30 samples | model | CI of 6124256 |
+| model_agreement | within 2 dB | 0.0002 dB | ff_cold | model against extracted | CI of 6124256 |
+| s22_temperature_drift | at most -6 dB, stretch | -12.96 dB | ss_hot | model | CI of 6124256 |
+| stability | mu above 1 | 1.0018 | ss_cold | extracted | CI of 6124256 |
+| supply_current | at most 100 mA | 53.3 mA | tt | extracted | CI of 6124256 |
+| function | at least 6 dB after calibration | 7.06 dB | ss_hot band 0 | extracted | CI of 6124256 |
+| startup | at most 1000 ns | 201.1 ns | ss_hot | extracted | CI of 6124256 |
+| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp) | CI of 6124256 |
+| s22_calibrated_stretch | at most -10 dB, stretch | -12.96 dB | ss_hot band 3 | extracted | CI of 6124256 |
+| logic_bench | no failures | 0 |  | RTL | CI of 6124256 |
+| logic_reset | no unknown outputs | 0 |  | RTL | CI of 6124256 |
+| flow_violations | none | 0 |  | routed logic | CI of 6124256 |
+| flow_setup_slack | at least 0 ns | 2.457 ns | slow | routed logic | CI of 6124256 |
+| flow_hold_slack | at least 0 ns | 0.169 ns | fast | routed logic | CI of 6124256 |
+| core_s22 | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted | ta_core configuration, CI of 6124256 |
 
 ## Typical curves
 
@@ -129,11 +129,35 @@ sign; the logic's timing allows 7 ns.
 |---|---|---|
 | comparator offset, sigma | 1.75 mV (tt, 30 samples), 1.60 mV (ss_cold, 300 samples) | schematic, CI of bc804fd and `make crossings` on 25750a9 |
 | detector offset, held A less held B, sigma | 0.063 mV (tt, 30 samples) | schematic, `make crossings` on 25750a9 |
+| detector offset without mismatch, band 1, tone at the centre and 6.25 MHz off it | 0.002 and 0.239 mV (tt), 0.014 and 0.151 mV (ss_hot), 0.005 and -0.429 mV (ss_cold), 0.001 and -0.994 mV (ff_cold) | schematic, nominal `model` runs in CI of 6124256 |
+| the same from `detos` at 2.0 GHz | -0.0001 and 0.617 mV (tt), -0.0006 and -0.216 mV (ss_hot), 0.000 and -0.371 mV (ss_cold), -0.0001 and 1.043 mV (ff_cold) | schematic, `signoff sim characterise/crossings.toml detos` on 6f8fa62 |
 | output noise, differential at 1.8 GHz, band 0 | 2.79 nV/rtHz at code 11 with each on switch's thermal noise added by hand, 1.59 nV/rtHz at code 0; an estimate from .noise | extracted, model bench at tt, CI of bc804fd |
 | area of the drawn core | 0.158 mm2 (157,533 um2) | layout, CI of bc804fd |
 
+Every band centre is a multiple of the 50 MHz clock, so with the tone at the centre holds A and B open at the
+same RF phase. A tone 6.25 MHz off the centre samples the detector's ripple at another phase in each hold, and
+the model's loss takes the worse of the two replays.
+
 `make touchstone` writes the core's S-parameters with its tank at each band's calibrated code (1.0 to 3.5 GHz,
 four ports of 50 ohm: inputs 1 and 2, outputs 3 and 4) to build/touchstone after `make datasheet`.
+
+## Into a mismatched load
+
+The loop maximises the output swing into whatever load it sees, so the match holds only as far as the load at
+start-up is 100 ohm (50 ohm per side). Into another load the loop moves the code, and the amplifier's own S22 (50
+ohm reference) and the gain at that code change. The table is the model's replay of the calibration into loads of
+each VSWR at 12 phases, with the corner's own detector and comparator offsets, the worst over the phases and the
+four bands (nominal `model` runs in CI of 6124256, from the AC runs of the extracted core).
+
+| corner | VSWR 1.5: S22 (dB), gain (dB), code moved | VSWR 2 | VSWR 3 |
+|---|---|---|---|
+| tt | -10.74, 8.62, 2 | -7.39, 8.25, 3 | -4.83, 7.46, 5 |
+| ss_hot | -10.12, 6.91, 2 | -7.24, 6.34, 3 | -4.37, 5.31, 5 |
+| ss_cold | -9.69, 9.50, 2 | -7.63, 8.97, 3 | -4.92, 8.00, 4 |
+| ff_cold | -12.66, 9.68, 2 | -8.40, 9.29, 4 | -4.63, 8.49, 6 |
+
+The gain is the transducer gain into the mismatched load. Each run's log lists the code at each phase in every
+band.
 
 ## Maximum ratings
 

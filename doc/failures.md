@@ -161,6 +161,15 @@ and all sixteen cases finish in 316 to 382 s with every row met (`signoff sim ca
 ff_cold in bands 0 to 3, tree of commit 25750a9). Gear moved one decision: at ss_cold band 2 the loop now stops
 one code below the best (0.063 dB, S22 -15.4 dB).
 
+That choice cost the loop its own accuracy. Gear at a forty-eighth of the period reads every capacitor and
+inductor as if at a frequency 0.55 % high, which tilts the swing curve by about a third of a code, so the loop
+leaned one code low in near-ties (see the model's note below). With the extracted core's parallel devices merged
+into one instance each (172 transistors to 36, exact without mismatch) and KLU, the trapezoidal rule at a
+forty-eighth (0.14 %) ran 15 of the 16 cases at 143 to 178 s. At tt band 2 it stopped with a timestep too small
+at 165 ns (a body node of the bias cascode), so cal repeats such a run with gear at a ninety-sixth, whose warp is
+the same 0.14 % (scratch runs at 6124256 with the tree's settings). The trapezoidal rule at a twenty-fourth
+was faster still (59 to 81 s for all 16), but its warp is 0.56 %.
+
 ## Supply fault too heavy to simulate
 
 The first planted circuit fault drew the pmos reference's mirror in ta_bias ten times wide. Its operating point
@@ -183,8 +192,17 @@ where the transistor loop chose code 6, an S22 error of 6.0 dB against the 2 dB 
 0.02 V and a 0.25 V tone is flat across codes (0.991), so compression is not the cause, and the detector's A to
 B offset is near zero without mismatch. The detector holds the peak of the whole waveform, harmonics included:
 codes 6 and 7 differ by 0.013 dB of gain at the fundamental, but code 6 holds 1.1 mV above code 7. The model
-now simulates the held level at the best code and its neighbours in band 1 and replays with that residual, and
-it chooses the transistors' code at all four corners (S22 error under 0.001 dB).
+then simulated the held level at the best code and its neighbours in band 1 and replayed with that residual,
+which matched the transistors' code in band 1 only (DR25).
+
+Short runs at tt band 1 found the lean elsewhere. Against the AC runs, the transient's fundamental fell 2.18 %
+over codes 4 to 8 at cal's step and 0.85 % at half that step, which is the integrator's frequency warp (second
+order in the step) plus 0.41 %, and cal's 100 pF output coupling accounts for 0.42 % of that tilt. The second
+and third harmonics at rf_out are 1.6 to 3.4 mV and 0.15 to 0.25 mV, and at tt the held level follows the
+fundamental alone within 0.1 mV. The model now reads the node at the frequency that cal's transient sees, with
+cal's load, in every band, at every temperature and in every sample, and the held-level run is gone. At
+ss_cold and ff_cold the transistors' held level still leans 0.14 to 0.42 mV a code beyond the fundamental, which
+fits the detector's ripple sampled at a fixed RF phase (DR26); that term is not modelled.
 
 ## Comparator noise from .noise in triode
 
@@ -252,3 +270,10 @@ vcas comes from a diode stack, and at 3.6 V it sat at that stack's own level. MC
 instead of 1 um, which lowers that level by about 0.25 V at 3.6 V, while at 3.0 V the pmos above the stack runs
 out of headroom and sets vcas as before, so ss_hot drops only 40 mV. The DC drain at the crossing fell from
 1.44 to 1.19 V and its peak at 6 dBm to 1.54 V, and compression at ss_hot went from 0.209 to 0.224 dB.
+
+## Comparator decision unregistered
+
+The comparator's decision entered the search registers directly, 10 ns after cmp_clk rose. Near a tie the
+decision time has no bound, and in the logic bench's metastable case (cmp unknown across the sampling edge,
+each register bit that took it settled at random) the last comparison of codes 7 and 8 ended on a third code in
+94 of 100 draws. The decision now passes one flop, and the search acts on it a clock later (37 clocks).
