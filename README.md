@@ -34,7 +34,7 @@ ibias --> ta_bias +-- vbdet, vndet --> ta_det (follower, holds A and B)
 | ta_tank | spice/ta_tank.spice | lumped model of the output inductor (0.665 nH per side, Q = 8), outside the drawn core |
 | ta_cal | rtl/ta_cal.sv | window-bisection calibration logic, joined to the transistors through d_cosim on Icarus |
 | model | model/taitune.py, benches/model_runs.py | the output node's admittance from AC runs of the extracted core, and the calibration replayed over temperature, bands and mismatch |
-| top level | spice/taitune.spice | taitune_core (the analog blocks) and taitune (with the logic, its bridges and standard-cell drivers) |
+| top level | spice/taitune.spice | taitune_core (the analog blocks) and taitune (with the logic, its bridges and standard-cell drivers). ngspice does not expand $ROOT in the d_cosim card's path and lowers its case, so the path must be replaced by that of the image that make builds (build/ta_cal.vvp), in lower case, or taitune runs without its logic. The benches link the image into their run folder as ./ta_cal.vvp |
 
 The layout of ta_core is 0.158 mm2: the input network and feedback bank at the bottom, the power stage above it,
 the output bus on the power stage's output band, and the capacitor array above that in three short columns fed
@@ -63,7 +63,7 @@ doc/datasheet.md. The pending list says what is not yet met.
 | stability | mu above 1 | 1.0018 | ss_cold | extracted, CI of 6124256 |
 | supply_current | at most 100 mA | 53.3 mA | tt | extracted, CI of 6124256 |
 | function | at least 6 dB after calibration | 7.06 dB | ss_hot band 0 | extracted, CI of 6124256 |
-| startup | at most 1000 ns | 201.1 ns | ss_hot | extracted, CI of 6124256 |
+| startup | at most 1000 ns | 201.1 ns | ss_hot, avdd and dvdd ramping in 1 us | extracted, CI of 6124256 |
 | comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp), CI of 6124256 |
 | s22_calibrated_stretch | at most -10 dB, stretch | -12.96 dB | ss_hot band 3 | extracted, CI of 6124256 |
 | logic_bench | no failures | 0 | | RTL, CI of 6124256 |
@@ -72,6 +72,9 @@ doc/datasheet.md. The pending list says what is not yet met.
 | flow_setup_slack | at least 0 ns | 2.457 ns | slow | routed logic, CI of 6124256 |
 | flow_hold_slack | at least 0 ns | 0.169 ns | fast | routed logic, CI of 6124256 |
 | core_s22 | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted, ta_core configuration, CI of 6124256 |
+
+The start-up figure is for avdd and dvdd ramping from 0 in 1 us, as in the start-up testbench. A faster ramp
+overshoots the bias and settles later, and no testbench covers it.
 
 The runs outside CI, at the crossings of the specification's ranges and over mismatch, are recorded in
 doc/crossings.md.

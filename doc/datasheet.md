@@ -38,9 +38,13 @@ The output inductor (0.665 nH per side, Q of 8) is outside the drawn core and is
 | bias current | 100 uA |
 | clock | 50 MHz |
 | calibration tone | 0.25 V open-circuit peak per side from 50 ohm at the band centre |
+| supply ramp | avdd and dvdd from 0 in 1 us |
 
 The sign-off corners are tt (3.3 V, 27 C), ss_hot (3.0 V, 105 C, high passives), ss_cold (3.0 V, -40 C, high
 passives) and ff_cold (3.6 V, -40 C, low passives).
+
+The start-up figure holds for the 1 us supply ramp. A faster ramp overshoots the bias and settles later, and no
+testbench covers it.
 
 ## Calibration
 
@@ -68,7 +72,7 @@ restart. With no tone at the input the loop still finishes in 37 clocks, at code
 | stability | mu above 1 | 1.0018 | ss_cold | extracted | CI of 6124256 |
 | supply_current | at most 100 mA | 53.3 mA | tt | extracted | CI of 6124256 |
 | function | at least 6 dB after calibration | 7.06 dB | ss_hot band 0 | extracted | CI of 6124256 |
-| startup | at most 1000 ns | 201.1 ns | ss_hot | extracted | CI of 6124256 |
+| startup | at most 1000 ns | 201.1 ns | ss_hot, avdd and dvdd ramping in 1 us | extracted | CI of 6124256 |
 | comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp) | CI of 6124256 |
 | s22_calibrated_stretch | at most -10 dB, stretch | -12.96 dB | ss_hot band 3 | extracted | CI of 6124256 |
 | logic_bench | no failures | 0 |  | RTL | CI of 6124256 |
