@@ -21,6 +21,9 @@ TONE = 0.25
 # (0.55 % for gear at 48), which leaned the loop one code low in near-ties; gear also damps the tone.
 TRAPEZOIDAL_STEPS = 48
 GEAR_STEPS = 96
+# The trapezoidal rule can stall at steps near 1e-17 s without reaching ngspice's smallest step, which is 1e-11 of
+# the largest, so every WINDOW points must advance at least a quarter of WINDOW full steps or the run stops.
+WINDOW = 1000
 
 
 def transient(band, header, netlist, top, dvdd, gear=False):
@@ -49,9 +52,26 @@ cdone done 0 10f
 set wr_singlescale
 set wr_vecnames
 stop when v(done) > {dvdd / 2}
+stop after {WINDOW}
 tran {step:.4g} {STOP_AT:.4g} 0 {step:.4g}
-let done_at = time[length(time) - 1]
-if done_at < {STOP_AT * 0.999:.4g}
+let points = length(time)
+let done_at = time[points - 1]
+let high = v(done)[points - 1]
+let before = 0
+while done_at < {STOP_AT * 0.999:.4g} and high < {dvdd / 2}
+  if done_at - before < {WINDOW * step / 4:.4g}
+    echo "error: the transient stalled at $&done_at s"
+    quit
+  end
+  let before = done_at
+  let next = points + {WINDOW}
+  stop after $&next
+  resume
+  let points = length(time)
+  let done_at = time[points - 1]
+  let high = v(done)[points - 1]
+end
+if high > {dvdd / 2}
   let end_at = done_at + {AFTER_DONE:.4g}
   delete all
   stop when time > $&end_at
@@ -102,8 +122,8 @@ def calibrate(band, header, netlist, top, dvdd, folder):
     try:
         ngspice.run(transient(band, header, netlist, top, dvdd), folder, "cal_tran")
     except ngspice.SimulationError:
-        # the trapezoidal rule stopped with a timestep too small at clock edges at ss_cold before the parallel
-        # devices were merged (design failures), so a run that stops is repeated with gear, which passed there
+        # the trapezoidal rule stalled or stopped with a timestep too small at tt band 2 and, before the parallel
+        # devices were merged, at ss_cold (design failures), so a run that stops is repeated with gear
         ngspice.run(transient(band, header, netlist, top, dvdd, gear=True), folder, "cal_tran_gear")
     wave = measure.read_wrdata(folder / "cal_tran.txt")
     enabled = measure.rising_edge(wave["time"], wave["v(cal_en)"], dvdd / 2, 0)

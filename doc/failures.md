@@ -170,6 +170,27 @@ at 165 ns (a body node of the bias cascode), so cal repeats such a run with gear
 the same 0.14 % (scratch runs at 6124256 with the tree's settings). The trapezoidal rule at a twenty-fourth
 was faster still (59 to 81 s for all 16), but its warp is 0.56 %.
 
+## Calibration transient stalled without an error
+
+In CI of c84ce55 the trapezoidal `cal` run at tt band 2 did not stop with a timestep too small as it had in
+CI of 6124256. It stalled at 165.341 ns with steps of 1e-17 to 5e-17 s, so the gear run never started and the
+bench timed out after 12 minutes, with no figures for that band. The other 15 cases ran as before. ngspice's
+smallest step is 1e-11 of the largest (about 1e-22 s here), so such a stall can run for a long time without
+an error. Whether the run stalls or stops can differ between machines.
+
+A run from the same deck, stopped inside the stall with every node saved, showed the ringing on the internal
+source-body node of the b-side MSB array switch (XM152, 373 reversals in 790 steps). The extraction gives the
+shared diffusion's junction area to one device of each node, so this switch has zero junction area, and that
+node has almost no capacitance. The trapezoidal rule does not damp a mode that fast. ss_hot band 0 also rang
+at a clock edge (355.0 ns), and took 4576 steps of 1 to 6 fs and about 150 s before it recovered.
+
+`cal` now stops a run when 1000 of its points advance less than a quarter of 1000 full steps, prints an error
+and repeats the run with gear at a ninety-sixth, as before. Normal runs advance at least 0.93 of the full step
+over any 250 points (CI of c84ce55, all 15 finished cases). With `signoff sim cal` at tt and ss_hot on
+c84ce55 with this change, tt band 2 and ss_hot band 0 went to gear (492 and 455 s). The six other runs wrote
+the same waveforms as CI, point for point. The codes and S22 did not change, and the function figure at ss_hot
+band 0 moved from 7.058 to 7.063 dB.
+
 ## Supply fault too heavy to simulate
 
 The first planted circuit fault drew the pmos reference's mirror in ta_bias ten times wide. Its operating point
