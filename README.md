@@ -47,31 +47,31 @@ build/layout/ta_core.bus that the layout script writes beside the GDS.
 ## Results
 
 The rows of the specification with their worst figure over the four corners, all from `.ci/run` on a clean clone
-of commit 6124256 (34 minutes on 8 cores, against an aim of 30; see the pending list). The full datasheet, with the curves and the run behind each figure, is
+of commit a83b9fe (42 minutes on 8 cores, against an aim of 30; see the pending list). The full datasheet, with the curves and the run behind each figure, is
 doc/datasheet.md. The pending list says what is not yet met.
 
 | row | limit | worst figure | where | source, run |
 |---|---|---|---|---|
-| s22_calibrated | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted, CI of 6124256 |
-| gain | at least 6 dB | 7.15 dB | ss_hot band 0 | extracted, CI of 6124256 |
-| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.23 dB | ss_hot | extracted, CI of 6124256 |
-| calibration_time | at most 1000 ns | 725.5 ns | ss_hot band 0 | extracted, CI of 6124256 |
-| calibration_gain_loss | at most 0.3 dB | 0.034 dB | ss_cold band 2 | extracted, CI of 6124256 |
-| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.149 dB | tt, 30 samples | model, CI of 6124256 |
-| model_agreement | within 2 dB | 0.0002 dB | ff_cold | model against extracted, CI of 6124256 |
-| s22_temperature_drift | at most -6 dB, stretch | -12.96 dB | ss_hot | model, CI of 6124256 |
-| stability | mu above 1 | 1.0018 | ss_cold | extracted, CI of 6124256 |
-| supply_current | at most 100 mA | 53.3 mA | tt | extracted, CI of 6124256 |
-| function | at least 6 dB after calibration | 7.06 dB | ss_hot band 0 | extracted, CI of 6124256 |
-| startup | at most 1000 ns | 201.1 ns | ss_hot, avdd and dvdd ramping in 1 us | extracted, CI of 6124256 |
-| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp), CI of 6124256 |
-| s22_calibrated_stretch | at most -10 dB, stretch | -12.96 dB | ss_hot band 3 | extracted, CI of 6124256 |
-| logic_bench | no failures | 0 | | RTL, CI of 6124256 |
-| logic_reset | no unknown outputs | 0 | | RTL, CI of 6124256 |
-| flow_violations | none | 0 | | routed logic, CI of 6124256 |
-| flow_setup_slack | at least 0 ns | 2.457 ns | slow | routed logic, CI of 6124256 |
-| flow_hold_slack | at least 0 ns | 0.169 ns | fast | routed logic, CI of 6124256 |
-| core_s22 | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted, ta_core configuration, CI of 6124256 |
+| s22_calibrated | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted, CI of a83b9fe |
+| gain | at least 6 dB | 7.15 dB | ss_hot band 0 | extracted, CI of a83b9fe |
+| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.23 dB | ss_hot | extracted, CI of a83b9fe |
+| calibration_time | at most 1000 ns | 725.5 ns | ss_hot band 0 | extracted, CI of a83b9fe |
+| calibration_gain_loss | at most 0.3 dB | 0.034 dB | ss_cold band 2 | extracted, CI of a83b9fe |
+| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.149 dB | tt, 30 samples | model, CI of a83b9fe |
+| model_agreement | within 2 dB | 0.0002 dB | ff_cold | model against extracted, CI of a83b9fe |
+| s22_temperature_drift | at most -6 dB, stretch | -12.96 dB | ss_hot | model, CI of a83b9fe |
+| stability | mu above 1 | 1.0018 | ss_cold | extracted, CI of a83b9fe |
+| supply_current | at most 100 mA | 53.3 mA | tt | extracted, CI of a83b9fe |
+| function | at least 6 dB after calibration | 7.06 dB | ss_hot band 0 | extracted, CI of a83b9fe |
+| startup | at most 1000 ns | 201.1 ns | ss_hot, avdd and dvdd ramping in 1 us | extracted, CI of a83b9fe |
+| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp), CI of a83b9fe |
+| s22_calibrated_stretch | at most -10 dB, stretch | -12.96 dB | ss_hot band 3 | extracted, CI of a83b9fe |
+| logic_bench | no failures | 0 | | RTL, CI of a83b9fe |
+| logic_reset | no unknown outputs | 0 | | RTL, CI of a83b9fe |
+| flow_violations | none | 0 | | routed logic, CI of a83b9fe |
+| flow_setup_slack | at least 0 ns | 2.457 ns | slow | routed logic, CI of a83b9fe |
+| flow_hold_slack | at least 0 ns | 0.169 ns | fast | routed logic, CI of a83b9fe |
+| core_s22 | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted, ta_core configuration, CI of a83b9fe |
 
 The start-up figure is for avdd and dvdd ramping from 0 in 1 us, as in the start-up testbench. A faster ramp
 overshoots the bias and settles later, and no testbench covers it.

@@ -61,31 +61,31 @@ restart. With no tone at the input the loop still finishes in 37 clocks, at code
 
 | figure | limit | worst value | where | source | run |
 |---|---|---|---|---|---|
-| s22_calibrated | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted | CI of 6124256 |
-| gain | at least 6 dB | 7.15 dB | ss_hot band 0 | extracted | CI of 6124256 |
-| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.23 dB | ss_hot | extracted | CI of 6124256 |
-| calibration_time | at most 1000 ns | 725.5 ns | ss_hot band 0 | extracted | CI of 6124256 |
-| calibration_gain_loss | at most 0.3 dB | 0.034 dB | ss_cold band 2 | extracted | CI of 6124256 |
-| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.149 dB | tt, 30 samples | model | CI of 6124256 |
-| model_agreement | within 2 dB | 0.0002 dB | ff_cold | model against extracted | CI of 6124256 |
-| s22_temperature_drift | at most -6 dB, stretch | -12.96 dB | ss_hot | model | CI of 6124256 |
-| stability | mu above 1 | 1.0018 | ss_cold | extracted | CI of 6124256 |
-| supply_current | at most 100 mA | 53.3 mA | tt | extracted | CI of 6124256 |
-| function | at least 6 dB after calibration | 7.06 dB | ss_hot band 0 | extracted | CI of 6124256 |
-| startup | at most 1000 ns | 201.1 ns | ss_hot, avdd and dvdd ramping in 1 us | extracted | CI of 6124256 |
-| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp) | CI of 6124256 |
-| s22_calibrated_stretch | at most -10 dB, stretch | -12.96 dB | ss_hot band 3 | extracted | CI of 6124256 |
-| logic_bench | no failures | 0 |  | RTL | CI of 6124256 |
-| logic_reset | no unknown outputs | 0 |  | RTL | CI of 6124256 |
-| flow_violations | none | 0 |  | routed logic | CI of 6124256 |
-| flow_setup_slack | at least 0 ns | 2.457 ns | slow | routed logic | CI of 6124256 |
-| flow_hold_slack | at least 0 ns | 0.169 ns | fast | routed logic | CI of 6124256 |
-| core_s22 | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted | ta_core configuration, CI of 6124256 |
+| s22_calibrated | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted | CI of a83b9fe |
+| gain | at least 6 dB | 7.15 dB | ss_hot band 0 | extracted | CI of a83b9fe |
+| compression | at most 1 dB at 6 dBm, 2.4 GHz | 0.23 dB | ss_hot | extracted | CI of a83b9fe |
+| calibration_time | at most 1000 ns | 725.5 ns | ss_hot band 0 | extracted | CI of a83b9fe |
+| calibration_gain_loss | at most 0.3 dB | 0.034 dB | ss_cold band 2 | extracted | CI of a83b9fe |
+| calibration_gain_loss_mismatch | at most 0.5 dB, 3 sigma | 0.149 dB | tt, 30 samples | model | CI of a83b9fe |
+| model_agreement | within 2 dB | 0.0002 dB | ff_cold | model against extracted | CI of a83b9fe |
+| s22_temperature_drift | at most -6 dB, stretch | -12.96 dB | ss_hot | model | CI of a83b9fe |
+| stability | mu above 1 | 1.0018 | ss_cold | extracted | CI of a83b9fe |
+| supply_current | at most 100 mA | 53.3 mA | tt | extracted | CI of a83b9fe |
+| function | at least 6 dB after calibration | 7.06 dB | ss_hot band 0 | extracted | CI of a83b9fe |
+| startup | at most 1000 ns | 201.1 ns | ss_hot, avdd and dvdd ramping in 1 us | extracted | CI of a83b9fe |
+| comparator_offset | sigma at most 3 mV | 1.75 mV | tt, 30 samples | schematic (ta_cmp) | CI of a83b9fe |
+| s22_calibrated_stretch | at most -10 dB, stretch | -12.96 dB | ss_hot band 3 | extracted | CI of a83b9fe |
+| logic_bench | no failures | 0 |  | RTL | CI of a83b9fe |
+| logic_reset | no unknown outputs | 0 |  | RTL | CI of a83b9fe |
+| flow_violations | none | 0 |  | routed logic | CI of a83b9fe |
+| flow_setup_slack | at least 0 ns | 2.457 ns | slow | routed logic | CI of a83b9fe |
+| flow_hold_slack | at least 0 ns | 0.169 ns | fast | routed logic | CI of a83b9fe |
+| core_s22 | at most -8 dB | -12.96 dB | ss_hot band 3 | extracted | ta_core configuration, CI of a83b9fe |
 
 ## Typical curves
 
-Curves at tt, from `make datasheet` on the tree of 35dbe89 (extracted), and the model against the transistors from
-the sign-off run of CI of bc804fd; `make plots` draws them.
+Curves at tt, from `make datasheet` on the tree of 35dbe89 (extracted), where band 2 calibrated to code 2, and
+the model against the transistors from the sign-off run of CI of bc804fd; `make plots` draws them.
 
 ![S22 and gain against frequency at the calibrated code of each band](s_parameters.png)
 
@@ -105,14 +105,16 @@ the sign-off run of CI of bc804fd; `make plots` draws them.
 
 | figure | band 0 | band 1 | band 2 | band 3 | source |
 |---|---|---|---|---|---|
-| calibrated code | 11 | 6 | 2 | 0 | extracted |
-| S22 at the band centre (dB) | -22.1 | -22.8 | -17.9 | -22.3 | extracted |
+| calibrated code | 11 | 6 | 3 | 0 | extracted |
+| S22 at the band centre (dB) | -22.1 | -22.8 | -25.1 | -22.3 | extracted |
 | worst S22 within 100 MHz of the centre (dB) | -8.0 | -9.1 | -9.1 | -12.0 | extracted |
-| transducer gain at the centre (dB) | 8.85 | 9.05 | 9.14 | 9.25 | extracted |
+| transducer gain at the centre (dB) | 8.85 | 9.05 | 9.17 | 9.25 | extracted |
 | output 1 dB compression point (dBm) | 11.1 | 11.4 | 11.6 | 11.7 | extracted |
 | output power over avdd power at 6 dBm (%) | 2.32 | 2.32 | 2.32 | 2.32 | extracted |
 
-These are from `make datasheet` at tt on the tree of 35dbe89 (9 min on 8 cores). The efficiency is the
+These are from `make datasheet` at tt on the tree of 35dbe89 (9 min on 8 cores), except band 2's code, S22 and
+gain, which are from `cal` at tt in CI of a83b9fe. That `make datasheet` run calibrated band 2 to code 2, a near
+tie with code 3, and band 2's other figures in the table were taken at code 2. The efficiency is the
 differential output power over the whole avdd power (amplifier, bias and control circuits).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | source |
