@@ -113,8 +113,8 @@ the model against the transistors from the sign-off run of CI of bc804fd; `make 
 | output power over avdd power at 6 dBm (%) | 2.32 | 2.32 | 2.32 | 2.32 | extracted |
 
 These are from `make datasheet` at tt on the tree of 35dbe89 (9 min on 8 cores), except band 2's code, S22 and
-gain, which are from `cal` at tt in CI of a83b9fe. That `make datasheet` run calibrated band 2 to code 2, a near
-tie with code 3, and band 2's other figures in the table were taken at code 2. The efficiency is the
+gain, which are from `cal` at tt in CI of a83b9fe. That `make datasheet` run calibrated band 2 to code 2, and
+band 2's other figures in the table were taken at code 2. The efficiency is the
 differential output power over the whole avdd power (amplifier, bias and control circuits).
 
 | figure | tt | ss_hot | ss_cold | ff_cold | source |

@@ -179,17 +179,18 @@ smallest step is 1e-11 of the largest (about 1e-22 s here), so such a stall can 
 an error. Whether the run stalls or stops can differ between machines.
 
 A run from the same deck, stopped inside the stall with every node saved, showed the ringing on the internal
-source-body node of the b-side MSB array switch (XM152, 373 reversals in 790 steps). The extraction gives the
-shared diffusion's junction area to one device of each node, so this switch has zero junction area, and that
-node has almost no capacitance. The trapezoidal rule does not damp a mode that fast. ss_hot band 0 also rang
-at a clock edge (355.0 ns), and took 4576 steps of 1 to 6 fs and about 150 s before it recovered.
+source-body node of the b-side MSB array switch (XM152, 373 reversals in 790 steps). The extracted netlist gives
+this switch zero junction area (ad, as, pd and ps all 0, as on 13 other devices), so that node has almost no
+capacitance, and the trapezoidal rule does not damp a mode that fast. ss_hot band 0 also rang at a clock edge
+(355.0 ns) and took 4576 steps of 1 to 6 fs before it recovered. That run took 317 s, against 145 to 185 s for
+the other 14 finished cases.
 
 `cal` now stops a run when 1000 of its points advance less than a quarter of 1000 full steps, prints an error
-and repeats the run with gear at a ninety-sixth, as before. Normal runs advance at least 0.93 of the full step
-over any 250 points (CI of c84ce55, all 15 finished cases). With `signoff sim cal` at tt and ss_hot on
-c84ce55 with this change, tt band 2 and ss_hot band 0 went to gear (492 and 455 s). The six other runs wrote
-the same waveforms as CI, point for point. The codes and S22 did not change, and the function figure at ss_hot
-band 0 moved from 7.058 to 7.063 dB.
+and repeats the run with gear at a ninety-sixth, as before. In CI of c84ce55 the other 14 finished cases
+advanced at least 0.92 of the full step over any 250 points and 0.95 over any 1000. With `signoff sim cal` at
+tt and ss_hot on c84ce55 with this change, tt band 2 and ss_hot band 0 went to gear (492 and 455 s). The six
+other runs wrote the same waveforms as CI, point for point. The codes and S22 did not change, and the function
+figure at ss_hot band 0 moved from 7.058 to 7.063 dB.
 
 ## Supply fault too heavy to simulate
 
